@@ -1,0 +1,23 @@
+* ---------------------------------------------------------------------------
+* ddpl_nand2_1.spice  DDPL NAND/AND gate, one stage per rail
+* ---------------------------------------------------------------------------
+
+.subckt ddpl_nand2_1 A A_N B B_N CLK Y Y_N VDD VSS
+
+* rail Y: pull-up A_N | B_N
+XPHY  H    CLK  VDD  VDD  sg13_lv_pmos w=1.0u  l=0.13u ng=1 m=1
+XPAY  X    A_N  H    VDD  sg13_lv_pmos w=1.0u  l=0.13u ng=1 m=1
+XPBY  X    B_N  H    VDD  sg13_lv_pmos w=1.0u  l=0.13u ng=1 m=1
+XNPY  X    CLK  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1
+XPIY  Y    X    VDD  VDD  sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+XNIY  Y    X    VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+
+* rail Y_N: pull-up A & B
+XPHN  H_N  CLK  VDD  VDD  sg13_lv_pmos w=1.0u  l=0.13u ng=1 m=1
+XPAN  M_N  A    H_N  VDD  sg13_lv_pmos w=1.0u  l=0.13u ng=1 m=1
+XPBN  X_N  B    M_N  VDD  sg13_lv_pmos w=1.0u  l=0.13u ng=1 m=1
+XNPN  X_N  CLK  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1
+XPIN  Y_N  X_N  VDD  VDD  sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+XNIN  Y_N  X_N  VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+
+.ends ddpl_nand2_1

@@ -1,0 +1,228 @@
+# ---------------------------------------------------------------------------
+# cells.py  klayout.db drawings of the library's cells
+# ---------------------------------------------------------------------------
+
+from . import ring
+from .draw import (CONT, CONT_POLY, ENDCAP, GATE_L, M1_ENDCAP, Canvas, Chain,
+                   contacts, draw_chain, gate_pad, wire)
+
+PAD = CONT + 2 * CONT_POLY
+LANDING_X = 0.145
+LANDING_Y = 0.105
+M1_SPACE = 0.18
+
+
+class Frame:
+    """Template heights that every drawing shares."""
+
+    def __init__(self, template):
+        dev = template.values["devices"]
+        self.template = template
+        self.n_bottom, self.n_top = dev["nmos_bottom"], dev["nmos_top"]
+        self.p_bottom, self.p_top = dev["pmos_bottom"], dev["pmos_top"]
+        self.n_pad = (round(self.n_top + 0.07, 4), round(self.n_top + 0.07 + PAD, 4))
+        self.p_pad = (round(self.p_bottom - 0.07 - PAD, 4), round(self.p_bottom - 0.07, 4))
+        self.n_pad_y = round(sum(self.n_pad) / 2, 4)
+        self.p_pad_y = round(sum(self.p_pad) / 2, 4)
+        self.n_pad_m1_top = self.n_pad_y + CONT / 2 + M1_ENDCAP
+        self.p_pad_m1_bottom = self.p_pad_y - CONT / 2 - M1_ENDCAP
+        # highest contact edge of a strap that leaves the NMOS downwards, lowest of one leaving the PMOS upwards
+        self.n_down_high = round(self.n_pad_m1_top - (CONT / 2 + M1_ENDCAP) * 0 - PAD - M1_SPACE - M1_ENDCAP + 0.04, 4)
+        self.p_up_low = round(self.p_pad_y + CONT / 2 + M1_ENDCAP + M1_SPACE + M1_ENDCAP, 4)
+
+    def m1(self, k):
+        return self.template.m1_track(k)
+
+    def m2(self, k):
+        return self.template.m2_track(k)
+
+
+def landing(canvas, name, x, y, extend_to=None):
+    """Pin landing for one Via1 at a Metal1 and Metal2 track crossing, labelled."""
+    x1, x2 = x - LANDING_X, x + LANDING_X
+    if extend_to is not None:
+        x1, x2 = min(x1, extend_to - 0.08), max(x2, extend_to + 0.08)
+    canvas.rect("Metal1", x1, y - LANDING_Y, x2, y + LANDING_Y)
+    canvas.rect("Metal1.pin", x - LANDING_X, y - LANDING_Y, x + LANDING_X, y + LANDING_Y)
+    canvas.text("Metal1.text", name, x, y)
+
+
+def strap(canvas, chain, index, frame, direction, to=None):
+    """Contacts in a source/drain region and a Metal1 strap towards a rail or a route."""
+    if chain.kind == "n":
+        low, high, align = (None, frame.n_down_high, "low") if direction == "down" else (None, None, "high")
+    else:
+        low, high, align = (frame.p_up_low, None, "high") if direction == "up" else (None, None, "low")
+    x, c_low, c_high = contacts(canvas, chain, index, align, low, high)
+    y1, y2 = c_low - M1_ENDCAP, c_high + M1_ENDCAP
+    if to is not None:
+        y1, y2 = min(y1, to), max(y2, to)
+    canvas.rect("Metal1", x - CONT / 2, y1, x + CONT / 2, y2)
+    return x
+
+
+def poly_bar(canvas, chain, net, pad):
+    """Join every gate of one net in a chain by a poly bar in the pad row."""
+    gates = [g for g in chain.gates if g["net"] == net]
+    canvas.rect("GatPoly", gates[0]["x1"], pad[0], gates[-1]["x2"], pad[1])
+    return gates[0]["x1"], gates[-1]["x2"]
+
+
+def far_end(chain, frame):
+    return round(chain.bottom - ENDCAP, 4) if chain.kind == "n" else round(chain.top + ENDCAP, 4)
+
+
+def draw(canvas, chain, frame):
+    if chain.kind == "n":
+        draw_chain(canvas, chain, "top", *frame.n_pad, far_end(chain, frame))
+    else:
+        draw_chain(canvas, chain, "bottom", *frame.p_pad, far_end(chain, frame))
+
+
+# ---------------------------------------------------------------------------
+# tap_1
+# ---------------------------------------------------------------------------
+
+def tap_1(template):
+    canvas = Canvas("tap_1")
+    ring.apply(canvas, template, template.site, has_pmos=False)
+    return canvas
+
+
+# ---------------------------------------------------------------------------
+# inv_2
+# ---------------------------------------------------------------------------
+
+def inv_2(template):
+    frame = Frame(template)
+    canvas = Canvas("inv_2")
+    rail_h = template.get("rails", "width") / 2
+    x0 = template.get("devices", "activ_clearance")
+    width = 5 * template.site
+
+    items = [("S", 0.34, True), "A", ("Y", 0.59, True), "A", ("S", 0.34, True)]
+    n = Chain("n", x0, frame.n_top - 0.74, 0.74, [("VSS",) + items[0][1:], "A", items[2], "A", ("VSS",) + items[4][1:]])
+    p = Chain("p", x0, frame.p_bottom, 1.12, [("VDD",) + items[0][1:], "A", items[2], "A", ("VDD",) + items[4][1:]])
+    for chain in (n, p):
+        draw(canvas, chain, frame)
+    strap(canvas, n, 0, frame, "down", to=0.0)
+    strap(canvas, n, 2, frame, "down", to=0.0)
+    strap(canvas, p, 0, frame, "up", to=template.height)
+    strap(canvas, p, 2, frame, "up", to=template.height)
+
+    # input A: poly bars in both pad rows, joined at the left gate
+    a_x = n.gate("A")["centre"]
+    poly_bar(canvas, n, "A", frame.n_pad)
+    poly_bar(canvas, p, "A", frame.p_pad)
+    gate_pad(canvas, a_x, *frame.n_pad)
+    gate_pad(canvas, a_x, *frame.p_pad)
+    wire(canvas, a_x, frame.n_pad_y, a_x, frame.p_pad_y)
+
+    # output Y: one strap from NMOS to PMOS
+    y_x = strap(canvas, n, 1, frame, "up", to=frame.p_bottom)
+    strap(canvas, p, 1, frame, "down", to=frame.n_top)
+
+    landing(canvas, "A", frame.m2(1), frame.m1(4), extend_to=a_x)
+    landing(canvas, "Y", frame.m2(2), frame.m1(5), extend_to=y_x)
+    ring.apply(canvas, template, width)
+    return canvas
+
+
+# ---------------------------------------------------------------------------
+# ddpl_nand2_1
+# ---------------------------------------------------------------------------
+
+def ddpl_nand2_1(template):
+    frame = Frame(template)
+    canvas = Canvas("ddpl_nand2_1")
+    x0 = template.get("devices", "activ_clearance")
+    width = 14 * template.site
+    top = template.height
+
+    # PMOS: inverter of rail Y, pull-up and headers of both rails, inverter of rail Y_N
+    p1 = Chain("p", x0, frame.p_bottom, 1.12, [("Y", 0.425, True), "X", ("VDD", 0.36, True)])
+    p2 = Chain("p", p1.x1 + 0.21, frame.p_bottom, 1.0,
+               [("H", 0.34, True), "B_N", ("X", 0.55, True), "A_N", ("H", 0.38, True), "CLK",
+                ("VDD", 0.38, True), "CLK", ("H_N", 0.38, False), "A", ("M_N", 0.38, False), "B",
+                ("X_N", 0.44, True)])
+    p3 = Chain("p", p2.x1 + 0.21, frame.p_bottom, 1.12, [("VDD", 0.36, True), "X_N", ("Y_N", 0.425, True)])
+
+    # NMOS: inverters under theirs, precharge pair under the pull-up
+    n1 = Chain("n", x0, frame.n_top - 0.74, 0.74, [("Y", 0.425, True), "X", ("VSS", 0.36, True)])
+    x_left = p2.cont_x(p2.region("X")) - 0.15
+    xn_cont = p2.cont_x(len(p2.regions) - 1)
+    vss = round(xn_cont - 0.275 - GATE_L - (x_left + 0.425 + GATE_L), 4)
+    n2 = Chain("n", x_left, frame.n_top - 0.5, 0.5,
+               [("X", 0.425, True), "CLK", ("VSS", vss, True), "CLK", ("X_N", 0.425, True)])
+    n3 = Chain("n", p3.x0, frame.n_top - 0.74, 0.74, [("VSS", 0.36, True), "X_N", ("Y_N", 0.425, True)])
+
+    for chain in (p1, p2, p3, n1, n2, n3):
+        draw(canvas, chain, frame)
+
+    # supplies
+    strap(canvas, p1, 1, frame, "up", to=top)
+    strap(canvas, p2, p2.region("VDD"), frame, "up", to=top)
+    strap(canvas, p3, 0, frame, "up", to=top)
+    strap(canvas, n1, 1, frame, "down", to=0.0)
+    strap(canvas, n3, 0, frame, "down", to=0.0)
+    vss_region = n2.regions[1]
+    for x in (vss_region["x1"] + 0.25, vss_region["x2"] - 0.25):
+        n2.regions[1] = dict(vss_region, x1=x - 0.2, x2=x + 0.2)
+        strap(canvas, n2, 1, frame, "down", to=0.0)
+    n2.regions[1] = vss_region
+
+    # header node of rail Y, joined above the PMOS
+    h_track = frame.m1(10)
+    h_left = strap(canvas, p2, 0, frame, "up", to=h_track + 0.08)
+    h_right = strap(canvas, p2, 2, frame, "up", to=h_track + 0.08)
+    wire(canvas, h_left, h_track, h_right, h_track)
+
+    # rail Y: output strap and internal node X
+    link = frame.m1(4)
+    y_x = strap(canvas, n1, 0, frame, "up", to=frame.p_bottom)
+    strap(canvas, p1, 0, frame, "down", to=frame.n_top)
+    wire(canvas, y_x, p1.bottom, y_x, frame.m1(11))
+    xg = p1.gate("X")["centre"]
+    gate_pad(canvas, xg, *frame.n_pad)
+    gate_pad(canvas, xg, *frame.p_pad)
+    wire(canvas, xg, frame.n_pad_y, xg, frame.p_pad_y)
+    x_x = strap(canvas, p2, 1, frame, "down", to=link - 0.08)
+    strap(canvas, n2, 0, frame, "up", to=link + 0.08)
+    wire(canvas, xg, link, x_x, link)
+
+    # rail Y_N: output strap and internal node X_N
+    yn_x = strap(canvas, n3, 1, frame, "up", to=frame.p_bottom)
+    strap(canvas, p3, 1, frame, "down", to=frame.n_top)
+    wire(canvas, yn_x, p3.bottom, yn_x, frame.m1(11))
+    xng = p3.gate("X_N")["centre"]
+    gate_pad(canvas, xng, *frame.n_pad)
+    gate_pad(canvas, xng, *frame.p_pad)
+    wire(canvas, xng, frame.n_pad_y, xng, frame.p_pad_y)
+    xn_x = strap(canvas, p2, len(p2.regions) - 1, frame, "down", to=link - 0.08)
+    strap(canvas, n2, 2, frame, "up", to=link + 0.08)
+    wire(canvas, xn_x, link, xng, link)
+
+    # clock: poly bars over both precharge devices and both headers
+    p_bar = poly_bar(canvas, p2, "CLK", frame.p_pad)
+    poly_bar(canvas, n2, "CLK", frame.n_pad)
+    clk_x = round((p_bar[0] + p_bar[1]) / 2, 4)
+    gate_pad(canvas, clk_x, *frame.n_pad)
+    gate_pad(canvas, clk_x, *frame.p_pad)
+    wire(canvas, clk_x, frame.n_pad_y, clk_x, frame.p_pad_y)
+
+    # inputs: pads under the pull-up gates, landings on the upper channel track
+    pin_y = frame.m1(5)
+    for net, track in (("B_N", 3), ("A_N", 5), ("A", 8), ("B", 9)):
+        gx = p2.gate(net)["centre"]
+        gate_pad(canvas, gx, *frame.p_pad)
+        wire(canvas, gx, frame.p_pad_y, gx, pin_y)
+        landing(canvas, net, frame.m2(track), pin_y, extend_to=gx)
+
+    landing(canvas, "CLK", frame.m2(6), link, extend_to=clk_x)
+    landing(canvas, "Y", frame.m2(1), frame.m1(11), extend_to=y_x)
+    landing(canvas, "Y_N", frame.m2(12), frame.m1(11), extend_to=yn_x)
+    ring.apply(canvas, template, width)
+    return canvas
+
+
+DRAWERS = {"tap_1": tap_1, "inv_2": inv_2, "ddpl_nand2_1": ddpl_nand2_1}

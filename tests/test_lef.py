@@ -1,0 +1,503 @@
+# ---------------------------------------------------------------------------
+# test_lef.py  tests of the LEF writer
+# ---------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from updrail import lef, template
+from updrail.lef import LefError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+M1, M1_PIN, M1_LABEL = (8, 0), (8, 2), (8, 25)
+M2, M2_LABEL         = (10, 0), (10, 25)
+VIA1                 = (19, 0)
+
+PAIR = {"inputs": ["A"], "outputs": ["Y"]}
+
+
+@pytest.fixture(scope="module")
+def t():
+    return template.load()
+
+
+# ---------------------------------------------------------------------------
+# Layout builders
+# ---------------------------------------------------------------------------
+
+def pair_shapes(width=0.96):
+    shapes = [
+        (M1,     (0.00, -0.24, width, 0.24)),
+        (M1,     (0.00, 6.06, width, 6.54)),
+        (M1,     (0.14, 2.00, 0.34, 3.00)),
+        (M1,     (0.14, 2.80, 0.50, 3.00)),
+        (M1_PIN, (0.14, 2.00, 0.34, 3.00)),
+        (M1,     (0.62, 0.60, 0.82, 5.60)),
+        (M1_PIN, (0.62, 0.60, 0.82, 5.60)),
+        (M1,     (0.40, 1.00, 0.50, 1.60)),
+        (M2,     (0.10, 4.00, 0.60, 4.20)),
+        (M2,     (0.50, 4.00, 0.90, 4.20)),
+        (VIA1,   (0.63, 4.01, 0.81, 4.19)),
+    ]
+    labels = [
+        (M1_LABEL, "VSS", width / 2, 0.00),
+        (M1_LABEL, "VDD", width / 2, 6.30),
+        (M1_LABEL, "A",   0.24, 2.50),
+        (M1_LABEL, "Y",   0.72, 3.00),
+    ]
+    return shapes, labels
+
+
+def draw(path, shapes, labels, cell="pair", outlines=((0, 0, 0.96, 6.30),), polygons=()):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell)
+    for box in outlines:
+        top.shapes(layout.layer(189, 0)).insert(db.DBox(*box))
+    for layer, box in shapes:
+        top.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+    for layer, points in polygons:
+        top.shapes(layout.layer(*layer)).insert(db.DPolygon([db.DPoint(x, y) for x, y in points]))
+    for layer, text, x, y in labels:
+        top.shapes(layout.layer(*layer)).insert(db.DText(text, db.DTrans(x, y)))
+    layout.write(str(path))
+    return path
+
+
+def pair_lef(tmp_path, t, shapes=None, labels=None, ports=PAIR, **options):
+    base_shapes, base_labels = pair_shapes()
+    gds = draw(tmp_path / "pair.gds", base_shapes if shapes is None else shapes,
+               base_labels if labels is None else labels, **options)
+    return lef.write_cell_lef(gds, "pair", t, ports)
+
+
+# ---------------------------------------------------------------------------
+# Pins, obstructions and the site
+# ---------------------------------------------------------------------------
+
+PAIR_LEF = """\
+MACRO pair
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN pair 0 0 ;
+  SIZE 0.96 BY 6.3 ;
+  SYMMETRY X Y ;
+  SITE updrail_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.140 2.000 0.340 2.800 ;
+        RECT 0.140 2.800 0.500 3.000 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.620 0.600 0.820 5.600 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 6.060 0.960 6.540 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.240 0.960 0.240 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.400 1.000 0.500 1.600 ;
+    LAYER Metal2 ;
+      RECT 0.100 4.000 0.900 4.200 ;
+  END
+END pair
+"""
+
+
+def test_pins_and_obstructions(tmp_path, t):
+    assert pair_lef(tmp_path, t) == PAIR_LEF
+
+
+def test_power_pins_on_separate_pieces(tmp_path, t):
+    shapes, labels = pair_shapes()
+    shapes[1] = (M1, (0.00, 6.06, 0.40, 6.54))
+    shapes.append((M1, (0.56, 6.06, 0.96, 6.54)))
+    labels += [(M1_LABEL, "VDD", 0.20, 6.30), (M1_LABEL, "VDD", 0.76, 6.30)]
+    labels = [label for label in labels if label[2:] != (0.48, 6.30)]
+
+    text = pair_lef(tmp_path, t, shapes, labels)
+    vdd = text[text.index("  PIN VDD"):text.index("  END VDD")]
+    assert vdd == (
+        "  PIN VDD\n"
+        "    DIRECTION INOUT ;\n"
+        "    USE POWER ;\n"
+        "    SHAPE ABUTMENT ;\n"
+        "    PORT\n"
+        "      LAYER Metal1 ;\n"
+        "        RECT 0.000 6.060 0.400 6.540 ;\n"
+        "    END\n"
+        "    PORT\n"
+        "      LAYER Metal1 ;\n"
+        "        RECT 0.560 6.060 0.960 6.540 ;\n"
+        "    END\n"
+    )
+
+
+@pytest.mark.parametrize("inputs", [["Z", "B"], ["B", "Z"]])
+def test_pins_sorted_by_name_power_last(tmp_path, t, inputs):
+    shapes, labels = pair_shapes()
+    labels = [label if label[1] != "A" else (M1_LABEL, "Z", 0.24, 2.50) for label in labels]
+    labels = [label if label[1] != "Y" else (M1_LABEL, "B", 0.72, 3.00) for label in labels]
+    labels.append((M1_LABEL, "A", 0.45, 1.30))
+
+    text = pair_lef(tmp_path, t, shapes, labels, ports={"inputs": inputs, "outputs": ["A"]})
+    pins = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
+    assert pins == ["A", "B", "Z", "VDD", "VSS"]
+    assert "LAYER Metal1" not in text[text.index("  OBS"):]
+
+
+def test_metal2_pin(tmp_path, t):
+    shapes, labels = pair_shapes()
+    labels.append((M2_LABEL, "C", 0.30, 4.10))
+
+    text = pair_lef(tmp_path, t, shapes, labels, ports={"inputs": ["A", "C"], "outputs": ["Y"]})
+    assert (
+        "  PIN C\n"
+        "    DIRECTION INPUT ;\n"
+        "    USE SIGNAL ;\n"
+        "    PORT\n"
+        "      LAYER Metal2 ;\n"
+        "        RECT 0.100 4.000 0.900 4.200 ;\n"
+        "    END\n"
+        "  END C\n"
+    ) in text
+    assert "LAYER Metal2" not in text[text.index("  OBS"):]
+
+
+def test_site_lef(t):
+    assert lef.write_site_lef(t) == (
+        "SITE updrail_site\n"
+        "  CLASS CORE ;\n"
+        "  SYMMETRY Y ;\n"
+        "  SIZE 0.48 BY 6.3 ;\n"
+        "END updrail_site\n"
+    )
+
+
+def test_rebuild_is_byte_equal(tmp_path, t):
+    shapes, labels = pair_shapes()
+    first = draw(tmp_path / "first.gds", shapes, labels)
+    second = draw(tmp_path / "second.gds", shapes[::-1], labels[::-1])
+
+    assert lef.write_cell_lef(first, "pair", t, PAIR) == PAIR_LEF
+    assert lef.write_cell_lef(second, "pair", t, PAIR) == PAIR_LEF
+
+
+# ---------------------------------------------------------------------------
+# Library and command line
+# ---------------------------------------------------------------------------
+
+CELLS_TOML = """\
+[pair]
+inputs  = ["A"]
+outputs = ["Y"]
+
+[absent]
+inputs  = ["A"]
+outputs = ["Y"]
+"""
+
+
+def test_library_lef(tmp_path, t):
+    draw(tmp_path / "pair.gds", *pair_shapes())
+    cells = tmp_path / "cells.toml"
+    cells.write_text(CELLS_TOML.split("[absent]")[0])
+
+    text = lef.write_library_lef(tmp_path, cells, t)
+    assert text.splitlines()[0] == f"# Generated by updrail.lef from {tmp_path}; do not edit."
+    assert lef.write_site_lef(t) in text and PAIR_LEF in text
+    assert text.endswith("END LIBRARY\n")
+    assert lef.write_library_lef(tmp_path, cells, t) == text
+
+
+def test_library_lef_needs_every_gds(tmp_path, t):
+    draw(tmp_path / "pair.gds", *pair_shapes())
+    cells = tmp_path / "cells.toml"
+    cells.write_text(CELLS_TOML)
+    with pytest.raises(LefError, match="absent.gds: no GDS file"):
+        lef.write_library_lef(tmp_path, cells, t)
+
+
+def test_command_line(tmp_path, capsys):
+    gds = tmp_path / "gds"
+    gds.mkdir()
+    draw(gds / "pair.gds", *pair_shapes())
+    cells = tmp_path / "cells.toml"
+    cells.write_text(CELLS_TOML)
+    out = tmp_path / "lef"
+    args = ["--gds", str(gds), "--out", str(out), "--cells", str(cells)]
+
+    assert lef.main(args) == 0
+    assert sorted(path.name for path in out.iterdir()) == ["pair.lef", "updrail_site.lef"]
+    assert "absent has no GDS" in capsys.readouterr().err
+
+    pair = (out / "pair.lef").read_bytes()
+    site = (out / "updrail_site.lef").read_text()
+    assert pair.decode().splitlines()[0] == f"# Generated by updrail.lef from {gds / 'pair.gds'}; do not edit."
+    assert site.splitlines()[0] == "# Generated by updrail.lef from spec/template.toml; do not edit."
+    assert PAIR_LEF in pair.decode() and lef.write_site_lef(template.load()) in site
+
+    assert lef.main(args) == 0
+    assert (out / "pair.lef").read_bytes() == pair
+
+
+def test_command_line_without_any_gds(tmp_path, capsys):
+    cells = tmp_path / "cells.toml"
+    cells.write_text(CELLS_TOML)
+    (tmp_path / "gds").mkdir()
+    out = tmp_path / "lef"
+
+    assert lef.main(["--gds", str(tmp_path / "gds"), "--out", str(out), "--cells", str(cells)]) == 1
+    assert "no GDS for any cell" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_command_line_fails_on_bad_gds(tmp_path, capsys):
+    gds = tmp_path / "gds"
+    gds.mkdir()
+    (gds / "pair.gds").write_bytes(b"not a stream file")
+    cells = tmp_path / "cells.toml"
+    cells.write_text(CELLS_TOML)
+
+    assert lef.main(["--gds", str(gds), "--out", str(tmp_path / "lef"), "--cells", str(cells)]) == 1
+    assert "unreadable GDS" in capsys.readouterr().err
+
+
+def test_module_entry(tmp_path):
+    gds = tmp_path / "gds"
+    gds.mkdir()
+    draw(gds / "pair.gds", *pair_shapes())
+    cells = tmp_path / "cells.toml"
+    cells.write_text(CELLS_TOML)
+    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+
+    run = subprocess.run([sys.executable, "-m", "updrail.lef", "--gds", str(gds), "--out", str(tmp_path / "lef"),
+                          "--cells", str(cells)], env=env, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert (tmp_path / "lef" / "pair.lef").read_text().endswith(PAIR_LEF + "\nEND LIBRARY\n")
+
+
+# ---------------------------------------------------------------------------
+# Outline limits
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("width", [0.48, 0.96, 1.44])
+def test_width_on_sites_passes(tmp_path, t, width):
+    shapes, labels = pair_shapes(width)
+    text = pair_lef(tmp_path, t, shapes, labels, outlines=((0, 0, width, 6.30),))
+    assert f"  SIZE {width:g} BY 6.3 ;" in text
+
+
+@pytest.mark.parametrize("width", [0.485, 0.475, 0.965])
+def test_width_off_sites_fails(tmp_path, t, width):
+    with pytest.raises(LefError, match="not a whole number of 0.480 sites"):
+        pair_lef(tmp_path, t, outlines=((0, 0, width, 6.30),))
+
+
+@pytest.mark.parametrize("height", [6.305, 6.295])
+def test_height_off_row_fails(tmp_path, t, height):
+    with pytest.raises(LefError, match="not the row height 6.300"):
+        pair_lef(tmp_path, t, outlines=((0, 0, 0.96, height),))
+
+
+@pytest.mark.parametrize("outlines, message", [
+    ((), "0 prBoundary shapes"),
+    (((0, 0, 0.96, 6.30), (0, 0, 0.96, 6.30)), "2 prBoundary shapes"),
+    (((0, 0, 0.96, 6.30), (0.96, 0, 1.44, 6.30)), "2 prBoundary shapes"),
+    (((0.005, 0, 0.965, 6.30),), "not a rectangle from"),
+])
+def test_boundary_count_and_origin(tmp_path, t, outlines, message):
+    with pytest.raises(LefError, match=message):
+        pair_lef(tmp_path, t, outlines=outlines)
+
+
+# ---------------------------------------------------------------------------
+# Missing and garbled inputs
+# ---------------------------------------------------------------------------
+
+def test_missing_gds(tmp_path, t):
+    with pytest.raises(LefError, match="no GDS file"):
+        lef.write_cell_lef(tmp_path / "pair.gds", "pair", t, PAIR)
+
+
+def test_garbled_gds(tmp_path, t):
+    path = tmp_path / "pair.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58garbage" * 8)
+    with pytest.raises(LefError, match="unreadable GDS"):
+        lef.write_cell_lef(path, "pair", t, PAIR)
+
+
+def test_truncated_gds(tmp_path, t):
+    path = draw(tmp_path / "pair.gds", *pair_shapes())
+    data = path.read_bytes()
+    path.write_bytes(data[:len(data) // 2])
+    with pytest.raises(LefError, match="unreadable GDS"):
+        lef.write_cell_lef(path, "pair", t, PAIR)
+
+
+def test_no_cell_of_that_name(tmp_path, t):
+    path = draw(tmp_path / "pair.gds", *pair_shapes(), cell="other")
+    with pytest.raises(LefError, match="no cell pair"):
+        lef.write_cell_lef(path, "pair", t, PAIR)
+
+
+def test_other_database_unit(tmp_path, t):
+    layout = db.Layout()
+    layout.dbu = 0.0005
+    layout.create_cell("pair")
+    layout.write(str(tmp_path / "pair.gds"))
+    with pytest.raises(LefError, match="database unit"):
+        lef.write_cell_lef(tmp_path / "pair.gds", "pair", t, PAIR)
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[pair]\ninputs = ["A"\n', "cells.toml"),
+    ('[pair]\ninputs = ["A"]\n', "outputs is not a list"),
+    ('[pair]\ninputs = ["A", "A"]\noutputs = ["Y"]\n', "repeat a name"),
+    ('[pair]\ninputs = ["VDD"]\noutputs = ["Y"]\n', "list a supply"),
+    ("", "no cells"),
+])
+def test_garbled_cell_list(tmp_path, text, message):
+    path = tmp_path / "cells.toml"
+    path.write_text(text)
+    with pytest.raises(LefError, match=message):
+        lef.load_cells(path)
+
+
+def test_missing_cell_list(tmp_path):
+    with pytest.raises(LefError, match="no cell list"):
+        lef.load_cells(tmp_path / "cells.toml")
+
+
+def test_project_cell_list_loads():
+    cells = lef.load_cells(ROOT / "cells" / "cells.toml")
+    assert all(set(ports) == {"inputs", "outputs"} for ports in cells.values())
+
+
+# ---------------------------------------------------------------------------
+# Labels and connectivity
+# ---------------------------------------------------------------------------
+
+def without(labels, name):
+    return [label for label in labels if label[1] != name]
+
+
+@pytest.mark.parametrize("name", ["A", "Y", "VDD", "VSS"])
+def test_port_without_label(tmp_path, t, name):
+    shapes, labels = pair_shapes()
+    with pytest.raises(LefError, match=f"port {name} has no label"):
+        pair_lef(tmp_path, t, shapes, without(labels, name))
+
+
+def test_label_on_no_metal(tmp_path, t):
+    shapes, labels = pair_shapes()
+    labels = without(labels, "A") + [(M1_LABEL, "A", 0.24, 4.50)]
+    with pytest.raises(LefError, match="A at 0.240 4.500 is on no Metal1"):
+        pair_lef(tmp_path, t, shapes, labels)
+
+
+def test_label_just_past_metal_edge(tmp_path, t):
+    shapes, labels = pair_shapes()
+    with pytest.raises(LefError, match="is on no Metal1"):
+        pair_lef(tmp_path, t, shapes, without(labels, "A") + [(M1_LABEL, "A", 0.139, 2.50)])
+    text = pair_lef(tmp_path, t, shapes, without(labels, "A") + [(M1_LABEL, "A", 0.14, 2.50)])
+    assert text == PAIR_LEF
+
+
+def test_label_on_other_metal_only(tmp_path, t):
+    shapes, labels = pair_shapes()
+    labels = without(labels, "A") + [(M2_LABEL, "A", 0.24, 2.50)]
+    with pytest.raises(LefError, match="A at 0.240 2.500 is on no Metal2"):
+        pair_lef(tmp_path, t, shapes, labels)
+
+
+def test_label_not_a_port(tmp_path, t):
+    shapes, labels = pair_shapes()
+    with pytest.raises(LefError, match="label 'B' at 0.450 1.300 is not a port"):
+        pair_lef(tmp_path, t, shapes, labels + [(M1_LABEL, "B", 0.45, 1.30)])
+
+
+@pytest.mark.parametrize("first, second", [("A", "Y"), ("Y", "A")])
+def test_short_between_ports(tmp_path, t, first, second):
+    shapes, labels = pair_shapes()
+    labels = without(without(labels, "A"), "Y") + [(M1_LABEL, first, 0.72, 1.00), (M1_LABEL, second, 0.72, 5.00)]
+    with pytest.raises(LefError, match=f"labels {first} and {second} short"):
+        pair_lef(tmp_path, t, shapes, labels)
+
+
+def test_short_through_touching_metal(tmp_path, t):
+    shapes, labels = pair_shapes()
+    shapes.append((M1, (0.50, 2.80, 0.62, 3.00)))
+    with pytest.raises(LefError, match="short on one piece"):
+        pair_lef(tmp_path, t, shapes, labels)
+
+
+def test_short_to_supply(tmp_path, t):
+    shapes, labels = pair_shapes()
+    shapes.append((M1, (0.62, 5.60, 0.82, 6.06)))
+    with pytest.raises(LefError, match="labels VDD and Y short|labels Y and VDD short"):
+        pair_lef(tmp_path, t, shapes, labels)
+
+
+def test_signal_on_two_pieces(tmp_path, t):
+    shapes, labels = pair_shapes()
+    with pytest.raises(LefError, match="port A is labelled on 2 separate pieces"):
+        pair_lef(tmp_path, t, shapes, labels + [(M1_LABEL, "A", 0.45, 1.30)])
+
+
+def test_signal_twice_on_one_piece(tmp_path, t):
+    shapes, labels = pair_shapes()
+    assert pair_lef(tmp_path, t, shapes, labels + [(M1_LABEL, "A", 0.45, 2.90)]) == PAIR_LEF
+
+
+def test_non_manhattan_metal(tmp_path, t):
+    shapes, labels = pair_shapes()
+    triangle = [(0.40, 3.50), (0.50, 3.50), (0.40, 3.60)]
+    with pytest.raises(LefError, match="not Manhattan"):
+        pair_lef(tmp_path, t, shapes, labels, polygons=[(M1, triangle)])
+
+
+def test_shapes_in_subcells(tmp_path, t):
+    shapes, labels = pair_shapes()
+    path = draw(tmp_path / "pair.gds", [shape for shape in shapes if shape[1][0] != 0.14], without(labels, "A"))
+
+    layout = db.Layout()
+    layout.read(str(path))
+    leaf = layout.create_cell("pin_a")
+    leaf.shapes(layout.layer(*M1)).insert(db.DBox(0.00, 0.00, 0.20, 1.00))
+    leaf.shapes(layout.layer(*M1)).insert(db.DBox(0.00, 0.80, 0.36, 1.00))
+    leaf.shapes(layout.layer(*M1_LABEL)).insert(db.DText("A", db.DTrans(0.10, 0.50)))
+    layout.cell("pair").insert(db.DCellInstArray(leaf.cell_index(), db.DTrans(0.14, 2.00)))
+    layout.write(str(path))
+
+    assert lef.write_cell_lef(path, "pair", t, PAIR) == PAIR_LEF
