@@ -253,13 +253,12 @@ def test_command_line(tmp_path, capsys):
     gds.mkdir()
     draw(gds / "pair.gds", *pair_shapes())
     cells = tmp_path / "cells.toml"
-    cells.write_text(CELLS_TOML)
+    cells.write_text(CELLS_TOML.split("[absent]")[0])
     out = tmp_path / "lef"
     args = ["--gds", str(gds), "--out", str(out), "--cells", str(cells)]
 
     assert lef.main(args) == 0
     assert sorted(path.name for path in out.iterdir()) == ["pair.lef", "updrail_site.lef"]
-    assert "absent has no GDS" in capsys.readouterr().err
 
     pair = (out / "pair.lef").read_bytes()
     site = (out / "updrail_site.lef").read_text()
@@ -271,14 +270,16 @@ def test_command_line(tmp_path, capsys):
     assert (out / "pair.lef").read_bytes() == pair
 
 
-def test_command_line_without_any_gds(tmp_path, capsys):
+def test_command_line_fails_on_a_listed_cell_without_gds(tmp_path, capsys):
+    gds = tmp_path / "gds"
+    gds.mkdir()
+    draw(gds / "pair.gds", *pair_shapes())
     cells = tmp_path / "cells.toml"
     cells.write_text(CELLS_TOML)
-    (tmp_path / "gds").mkdir()
     out = tmp_path / "lef"
 
-    assert lef.main(["--gds", str(tmp_path / "gds"), "--out", str(out), "--cells", str(cells)]) == 1
-    assert "no GDS for any cell" in capsys.readouterr().err
+    assert lef.main(["--gds", str(gds), "--out", str(out), "--cells", str(cells)]) == 1
+    assert "absent is listed" in capsys.readouterr().err
     assert not out.exists()
 
 
@@ -287,7 +288,7 @@ def test_command_line_fails_on_bad_gds(tmp_path, capsys):
     gds.mkdir()
     (gds / "pair.gds").write_bytes(b"not a stream file")
     cells = tmp_path / "cells.toml"
-    cells.write_text(CELLS_TOML)
+    cells.write_text(CELLS_TOML.split("[absent]")[0])
 
     assert lef.main(["--gds", str(gds), "--out", str(tmp_path / "lef"), "--cells", str(cells)]) == 1
     assert "unreadable GDS" in capsys.readouterr().err
@@ -298,7 +299,7 @@ def test_module_entry(tmp_path):
     gds.mkdir()
     draw(gds / "pair.gds", *pair_shapes())
     cells = tmp_path / "cells.toml"
-    cells.write_text(CELLS_TOML)
+    cells.write_text(CELLS_TOML.split("[absent]")[0])
     env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
 
     run = subprocess.run([sys.executable, "-m", "updrail.lef", "--gds", str(gds), "--out", str(tmp_path / "lef"),

@@ -114,3 +114,22 @@ def test_wide_cell_draws_rings_with_holes():
     canvas = cells.inv_2(T)
     rings = [p for p in canvas.region("Activ").merged().each() if p.holes()]
     assert len(rings) == 2
+
+
+# ---------------------------------------------------------------------------
+# Inner tap columns
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sites", [24, 25, 48, 49, 97])
+def test_inner_bands_stay_within_latch_up_reach(sites):
+    width = sites * T.site
+    g = ring.geometry(T, width)
+    taps = [0.0, width] + [column * T.site + T.site / 2 for column in g["inner_columns"]]
+    worst = max(min(abs(x - tap) for tap in taps) for x in [k * 0.01 for k in range(int(width * 100) + 1)])
+    assert worst - 0.08 <= 6.0
+    assert all(b - a <= T.get("ring", "inner_tap_sites") for a, b in zip(g["inner_columns"], g["inner_columns"][1:]))
+
+
+def test_no_inner_column_up_to_24_sites():
+    assert ring.geometry(T, 24 * T.site)["inner_columns"] == []
+    assert ring.geometry(T, 25 * T.site)["inner_columns"] == [12]

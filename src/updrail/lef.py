@@ -301,11 +301,8 @@ def main(argv=None):
         for cell, ports in cells.items():
             gds_path = gds_dir / f"{cell}.gds"
             if not gds_path.is_file():
-                print(f"lef: {cell} has no GDS in {gds_dir}, no LEF written", file=sys.stderr)
-                continue
+                raise LefError(f"{cell} is listed in {args.cells} but has no GDS in {gds_dir}")
             texts[f"{cell}.lef"] = lef_file(_shown(gds_path), write_cell_lef(gds_path, cell, template, ports))
-        if not texts:
-            raise LefError(f"{gds_dir}: no GDS for any cell of {args.cells}")
         site = template.values["site"]["name"]
         texts[f"{site}.lef"] = lef_file(_shown(args.template), write_site_lef(template))
     except (LefError, template_module.TemplateError) as error:

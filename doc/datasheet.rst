@@ -1,0 +1,114 @@
+=================
+updrail datasheet
+=================
+
+1. Cells
+========
+
+The first release holds one DDPL gate and two plain cells on the 6.30 um row
+template of the updrail row template specification. Every cell is drawn by
+the project's klayout.db drawer and finished by its ring pass, which adds the
+rails, both guard rings, NWell, pSD, the boundary and the rail labels. Each
+cell passes signoff's drc, abutment, lvs, pex, lef and original checks in the
+run named in section 4.
+
+The cells' sizes are given below beside the kit's cells of the same function.
+The kit's cells sit on its 3.78 um rows without guard rings.
+
+==============  ==========  ===========  ==========  ===================  ============
+cell            width (um)  height (um)  area (um2)  kit cell             area (um2)
+==============  ==========  ===========  ==========  ===================  ============
+ddpl_nand2_1    6.72        6.30         42.34       sg13g2_nand2_1       7.26
+                                                     and sg13g2_and2_1    and 9.07
+inv_2           2.40        6.30         15.12       sg13g2_inv_2         7.26
+tap_1           0.48        6.30         3.02        none
+==============  ==========  ===========  ==========  ===================  ============
+
+The areas are the figures ``CELL.area_um2`` of signoff's lvs check. A DDPL
+gate carries both rails of its output, so it is set beside the kit's NAND and
+AND together.
+
+2. Generators
+=============
+
+The table below records which generator made each cell and why.
+
+==============  =========  ====================================================
+cell            generator  reason
+==============  =========  ====================================================
+ddpl_nand2_1    drawer     LCLAYOUT_NAND2
+inv_2           drawer     LCLAYOUT_INV2
+tap_1           drawer     a cell with no device, made by the ring pass alone
+==============  =========  ====================================================
+
+The lclayout trial is repeated by ``make lclayout``, which writes its verdict
+for each cell to ``build/lclayout/report.txt``.
+
+3. ddpl_nand2_1
+===============
+
+The gate has one stage per rail, as in the DDPL paper's NAND/AND gate (An
+efficient low power DPA resistant Delay-based Dual-Rail Pre-charge logic,
+Proposed Logic Style). Each stage is a PMOS header gated by CLK, a PMOS
+pull-up network on the input rails that charges the internal node X, an NMOS
+gated by CLK that discharges X during precharge, and an inverter from X to the
+output rail. No keeper is used.
+
+The devices are sized as follows.
+
+=====================  ==============  ========  ==========
+device                 kind            w (um)    l (um)
+=====================  ==============  ========  ==========
+header                 sg13_lv_pmos    1.00      0.13
+pull-up network        sg13_lv_pmos    1.00      0.13
+precharge              sg13_lv_nmos    0.50      0.13
+output inverter        sg13_lv_pmos    1.12      0.13
+output inverter        sg13_lv_nmos    0.74      0.13
+=====================  ==============  ========  ==========
+
+The rail Y stage lies in the left half of the cell and the rail Y_N stage in
+the right half. The two precharge devices share one VSS diffusion and the two
+headers one VDD diffusion. The nearest diffusions of the two rails'
+precharged nodes are X and X_N in the PMOS band, 2.17 um apart as drawn,
+against the 1.0 um of the rail-node spacing. This figure was computed from the
+drawer's own placement. The guard-ring deck, which will measure it from the
+layout, is not built yet.
+
+The pins land on these Metal1 and Metal2 track crossings.
+
+======  ===========  ===========
+pin     x (um)       y (um)
+======  ===========  ===========
+A       4.08         2.31
+A_N     2.64         2.31
+B       4.56         2.31
+B_N     1.68         2.31
+CLK     3.12         1.89
+Y       0.72         4.83
+Y_N     6.00         4.83
+======  ===========  ===========
+
+The study ``python3 -m updrail.study_coupling`` drives two such gates from
+ideal input rails at tt, 1.20 V and 25 C, with a 1 ns delay between early and
+late rails. It decoded all four input pairs in the right order, the late rail
+falling 1.02 to 1.04 ns after the early one.
+
+4. Continuous integration time
+==============================
+
+The CPU time of each stage is kept against the budget in CPU-minutes. The
+figures below come from ``make test`` in a clean clone of commit CI_COMMIT,
+run by ``.ci/run`` with an empty HOME on an 8-core machine.
+
+==============================  ============  ===========  ===================
+stage                           wall (s)      CPU (s)      budget (CPU-min)
+==============================  ============  ===========  ===================
+install and unit tests          CI_INSTALL
+cell generation                 CI_GEN                     15
+extraction and                  not built                  60
+characterisation
+block place, route and stream   not built                  5
+signoff checks of cells         CI_SIGNOFF                 45
+benches at both corners         not built                  80
+faults                          not built                  30
+==============================  ============  ===========  ===================

@@ -1,0 +1,218 @@
+===========================
+updrail design review table
+===========================
+
+1. Findings of the first review
+===============================
+
+The table below carries one row for each finding DR-1 to DR-15 of the design
+review of the updrail architecture. Each row gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it.
+Where the covering part is not built yet, the row names that part, and the
+finding stands on ``signoff/pending`` as ``plan:review:DR-n``. "make test"
+below is the run of ``make test`` that ``.ci/run`` makes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - A decode bench that compares with models written from the converter's
+       own Liberty misses rails swapped after the delay line.
+     - high
+     - Decode compares with truth tables written apart from every generated
+       view. The Liberty writer refuses a converter whose arc under A is not
+       the shorter one for Y.
+     - Not built. The decode bench, the fault ``rails_swapped`` and a unit
+       test of the Liberty writer will cover it (pending).
+   * - DR-2
+     - A strike that pulls charge out of a low floating node never upsets it,
+       and a bisection reports its upper bound as a passing charge.
+     - high
+     - Strikes drive a node away from its present level. A node not upset at
+       the top of the range prints "no upset up to Qmax".
+     - Not built. The qcrit bench and its unit test will cover it (pending).
+   * - DR-3
+     - Two 0.30 um side segments in a one-site cell leave a 0.18 um Activ gap.
+     - medium
+     - The ring pass draws every band solid in a one-site cell.
+     - tap_1 passes signoff's drc and abutment in make test, and
+       ``tests/test_ring.py`` checks that tap_1's bands have no hole. fill_1
+       and the routed block are not built (pending).
+   * - DR-4
+     - Precharged nodes found by their CLK gate miss the output rails.
+     - medium
+     - Each DDPL cell commits a node list with its precharged nodes and rail
+       pairs.
+     - ``cells/ddpl_nand2_1.nodes.toml`` is checked against the schematic by
+       ``tests/test_nodes.py``, which also fails a list that names a missing
+       net. The deck's tests are not built (pending).
+   * - DR-5
+     - A pitch rule measured from tap to tap misses a missing end tap.
+     - medium
+     - GR.3 is a coverage rule with every point within 0.30 um of a tap
+       centre, and the template adds a tap at each ring corner.
+     - ``tests/test_ring.py`` walks every tapped segment of the three cells in
+       10 nm steps. The deck and both ``tap_removed`` patches are not built
+       (pending).
+   * - DR-6
+     - Flip-flops clocked one or two buf_4 levels later than the gates that
+       feed them store the heavier rail.
+     - high
+     - A fixed buf_4 tree feeds every clocked cell from one level.
+     - Not built. The block_margin bench's hold figure will cover it
+       (pending).
+   * - DR-7
+     - A delay line of long-channel inverters sized at 125 C fails at -40 C.
+     - high
+     - Stacked minimum-length stages, and the margin required at both
+       temperatures.
+     - Not built. The block_margin rows at -40 C and 125 C will cover it
+       (pending).
+   * - DR-8
+     - Level checks see neither the flip-flop's state nor the converter's
+       input window.
+     - medium
+     - ddpl_dff_1 brings its state out on QC. The converter's window is now
+       also stated in Liberty (second review, case 5).
+     - Not built. signoff's logic and arcs on ddpl_dff_1 and the decode
+       bench's window cases will cover it (pending).
+   * - DR-9
+     - Clock-tree synthesis adds buf_4 cells, so the block fails LVS.
+     - high
+     - OpenROAD inserts no cell and the script compares the routed netlist
+       with the description.
+     - Not built. A unit test of the comparison and signoff's routed check
+       will cover it (pending).
+   * - DR-10
+     - A pSD band along the row opens both rings.
+     - medium
+     - The ring pass draws pSD per cell, a strip over each ptap segment and a
+       cut around each ntap segment. Device Activ stays 0.36 um and gates
+       0.48 um from the cell side.
+     - The kit's drc passes on the three cells and on every abutted pair in
+       make test. ``tests/test_ring.py`` refuses a device just inside either
+       clearance. GR.1 is not built (pending).
+   * - DR-11
+     - Inner ring segments tapped only at the sides break LU.d and LU.d1 in
+       cells wider than about 12 um.
+     - high
+     - The ring pass places an inner tap column, a Cont with its own Metal1
+       island, at least every 24 sites.
+     - ``tests/test_ring.py`` checks the columns' reach for 24 to 97 sites,
+       and ``tests/test_template.py`` refuses a template with columns 25
+       sites apart. No drawn cell is wider than 24 sites yet, so the kit's
+       drc on such a cell waits for ddpl_fa_1 and ddpl_dff_1 (pending).
+   * - DR-12
+     - A keeper adds a data-dependent energy term and slows the late rail.
+     - high
+     - No keeper in a DDPL gate. Capacitance on X stiffens it where the
+       charge target needs it.
+     - ``cells/ddpl_nand2_1.spice`` has no keeper, and signoff's lvs matches
+       the layout to it. The energy and qcrit benches are not built
+       (pending).
+   * - DR-13
+     - The benches did not fit the 60-minute CI.
+     - high
+     - The budget is kept in CPU-minutes per stage.
+     - make test prints each stage's time, and the datasheet's budget table
+       records them. Stages that do not exist yet have no time (pending).
+   * - DR-14
+     - Delay-line steps up to 1.57 ns cannot place delta just below t_crit.
+     - medium
+     - One step moves delta by at most 10 % of t_crit.
+     - Not built. The datasheet's table of delta against setting and the
+       ``delta_below_tcrit`` fault will cover it (pending).
+   * - DR-15
+     - ngspice starts a symmetric SR latch at its metastable point.
+     - medium
+     - Every bench of a cell with an SR latch starts with one unjudged cycle.
+     - Not built. The decode and block benches will cover it (pending).
+
+2. Cases of the second review
+=============================
+
+The second review raised five cases by reading the architecture and the
+specification. Each is entered below with its outcome. A case on a part that
+is not built yet stands on ``signoff/pending`` as a ``plan:review`` row or as
+a project row of ``signoff/updrail.toml``, and its rule is given in section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 48
+
+   * - case
+     - statement
+     - outcome
+     - evidence and rows
+   * - 1
+     - Coupling between rails of two different signals charges the coupling
+       capacitance only when the signals differ, so block energy depends on
+       the data. No bench measured it.
+     - still open, listed
+     - Shown by ``python3 -m updrail.study_coupling``: two ddpl_nand2_1
+       gates at tt, 1.20 V and 25 C with 5 fF between their Y rails. The pair
+       drew 93.4 fJ per cycle when the rails fell together and 100.8 fJ when
+       they fell 1 ns apart. With the coupling removed the spread fell to
+       -0.04 fJ, so 7.47 fJ is due to the coupling, against 7.2 fJ from
+       C V squared. ``tests/test_study_coupling.py`` repeats the run and holds
+       it within 30 % of the hand figure. The routing rule is in section 3,
+       the project rows ``adder2_ned`` and ``adder2_nsd`` and
+       ``plan:review:rail_coupling`` stand on pending.
+   * - 2
+     - The flip-flop's SR latches toggle only when the stored bit changes,
+       which leaks the register's Hamming distance, and no limit applied.
+     - not built yet
+     - ddpl_dff_1 is not drawn. The project rows ``dff_ned_*`` and
+       ``dff_nsd_*`` hold it to the gate limits of 3 % and 1 % and stand on
+       pending.
+   * - 3
+     - The qcrit strike window, from the falling CLK edge to the late event,
+       misses output latches and flip-flop internals while CLK is high.
+     - not built yet
+     - The qcrit bench is not built. Its rule is in section 3, and
+       ``plan:review:latch_strikes`` stands on pending.
+   * - 4
+     - A strike that advances a late rail before t_crit flips the next gate,
+       yet the cell bench counts it as harmless.
+     - not built yet
+     - The qcrit bench is not built. Its rule is in section 3, and
+       ``plan:review:late_rail_strikes`` stands on pending.
+   * - 5
+     - The converter's input window is absent from Liberty, so static timing
+       passes blocks that decode wrongly.
+     - not built yet
+     - cmos2ddpl_1 is not drawn. Its Liberty rule is in section 3, and
+       ``plan:review:converter_window`` stands on pending.
+
+3. Rules for parts not built yet
+================================
+
+The following rules bind the parts that later releases add.
+
+* Routing of adder2 keeps each signal's rail pair at least two Metal2 pitches
+  from the rails of every other signal, or shields it with a supply wire. An
+  energy bench of adder2's DDPL logic runs on the netlist extracted with
+  coupling capacitance and is held to the rows ``adder2_ned`` (5 %) and
+  ``adder2_nsd`` (1.5 %).
+* ddpl_dff_1 is built from dual-rail storage that returns to a precharged
+  state in every cycle, so that its switching is the same for all data. Its
+  energy over the four data transitions is held to ``dff_ned_*`` and
+  ``dff_nsd_*``.
+* The qcrit bench chooses the strike window of each node from the time that
+  node floats or holds by feedback. Output latches and flip-flop internals are
+  also struck while CLK is high, and Q, QC and the captured value are judged
+  over the whole hold phase.
+* The qcrit bench strikes each late-side node just after CLK falls, with the
+  cell's early inputs delayed to the block's t_crit. A late rail that falls
+  before t_crit counts as an upset even when the cell's own order survives.
+* cmos2ddpl_1's Liberty states the window of A as ``non_seq_setup_falling``
+  and ``non_seq_hold_falling`` against CLK, characterised by the decoded
+  order, with the hold covering the delay line. If signoff cannot judge these
+  groups, a row whose reason starts with 'tool:' stands in pending and the
+  decode bench's window cases stand in for it.

@@ -1,0 +1,133 @@
+=====================================
+updrail row template specification
+=====================================
+
+1. Row
+======
+
+Every updrail cell is drawn on one row template, 6.30 um tall, with the site
+``updrail_site`` of 0.48 um by 6.30 um and symmetry Y. The row does not abut
+the kit's 3.78 um rows, so the library's plain CMOS cells share this template.
+Every number below is read from ``spec/template.toml`` by the generator, the
+ring pass, the LEF writer and the lclayout technology file. The loader refuses
+a template that breaks one of the kit's rules listed in section 6.
+
+The row is built up from the bottom edge as follows.
+
+=========================  ================  ===============================
+item                       y (um)            note
+=========================  ================  ===============================
+VSS rail, Metal1           -0.24 to 0.24     centred on the bottom edge
+ptap band under VSS        -0.15 to 0.15     tapped at 0.48 um pitch
+NMOS device band           0.48 to 1.22      widths up to 0.74 um
+NMOS gate contact row      1.29 to 1.59      GatPoly landing, one Cont each
+inner ptap band            1.66 to 1.96      untapped but in tap columns
+NWell lower edge           2.20              continuous along the row
+inner ntap band            2.44 to 2.74      untapped but in tap columns
+PMOS gate contact row      2.81 to 3.11      GatPoly landing, one Cont each
+PMOS device band           3.18 to 5.82      widths up to 2.64 um
+ntap band under VDD        6.15 to 6.45      tapped at 0.48 um pitch
+VDD rail, Metal1           6.06 to 6.54      centred on the top edge
+=========================  ================  ===============================
+
+2. Routing grid
+===============
+
+Metal1 tracks run horizontally at a pitch of 0.42 um with an offset of
+0.21 um, so the row holds 15 tracks, the first and last under the rails.
+Metal2 tracks run vertically at a pitch of 0.48 um with an offset of 0.24 um.
+
+Every signal pin is a Metal1 shape that contains one Via1 landing of
+0.29 um by 0.21 um centred on a crossing of a Metal1 and a Metal2 track, with
+no other Metal1 within 0.18 um of the landing. The first and last Metal2
+tracks of a cell lie too near the Metal1 straps on the cell sides and are
+never used for pins.
+
+3. Guard rings
+==============
+
+Each cell holds two rings. The ptap ring (Activ under pSD, outside NWell)
+encloses the NMOS group, and the ntap ring (Activ in NWell, without pSD)
+encloses the PMOS group. Each ring is one unbroken Activ band 0.30 um wide.
+The rail-side and cell-side segments are centred on the cell edge, so abutted
+and flipped cells share them exactly as they share the rails.
+
+The ring taps are placed as follows.
+
+===========================  ==================================================
+segment                      taps
+===========================  ==================================================
+rail side                    Cont at every multiple of 0.48 um along the edge
+cell side                    Cont at 0.48 um pitch from the rail, and one Cont
+                             at the corner with the inner band (y = 1.81 um for
+                             the ptap ring, 2.59 um for the ntap ring)
+inner band                   Cont with its own Metal1 island in reserved tap
+                             columns only, at least every 24 sites
+===========================  ==================================================
+
+Every point of a tapped segment therefore lies within 0.24 um of a tap
+centre, and a missing tap leaves a point at least 0.37 um away. The cell-side
+taps are joined to their rail by a Metal1 strap 0.16 um wide centred on the
+cell edge. The inner tap columns keep every point of a ring within the kit's
+6 um limit of Activ beyond a contact (LU.d, LU.d1) in cells of any width.
+Cells no wider than 24 sites need no inner tap column, because every point of
+their inner bands lies within 6 um of a cell-side corner tap.
+
+A cell one site wide draws each ring solid across the site, because two
+0.30 um side segments would leave a 0.18 um gap below the kit's Activ spacing
+(DR-3 of the design review).
+
+GatPoly never crosses a ring. Gates of the NMOS and PMOS groups are joined in
+Metal1 across the inner bands.
+
+4. Wells and implants
+=====================
+
+NWell runs from y = 2.20 um to 0.24 um beyond the ntap band under VDD, and
+0.24 um beyond the cell-side ntap segments, so abutted cells form one
+continuous well. pSD is drawn cell by cell (DR-10). A strip 0.03 um wider than
+the band covers each ptap segment. The PMOS group is covered by one pSD
+rectangle that stops 0.03 um short of every ntap segment, which leaves a cut
+around the ntap ring.
+
+5. Devices
+==========
+
+Devices are sg13_lv_nmos and sg13_lv_pmos of 0.13 um length. Their clearances
+are set by the rings and implants as follows.
+
+===============================  ========  ==================================
+clearance                        um        set by
+===============================  ========  ==================================
+device Activ to cell side        0.36      Act.b from the side segment
+gate to cell side                0.48      pSD.j and pSD.i from the strips
+NMOS band to VSS ptap band       0.33      pSD.j from the pSD strip
+diffusions of the two rails'     1.00      the specification's rail-node
+precharged nodes                           spacing (RS.1)
+===============================  ========  ==================================
+
+Gate contacts sit in the contact rows of section 1, between the device band
+and the inner ring band. Source and drain straps that leave a device band
+towards its rail keep their contacts at least 0.18 um of Metal1 spacing away
+from the contact row.
+
+6. Kit rules behind the template
+================================
+
+The loader checks the template against the following rules of the SG13G2
+Layout Rules, sections 5.1 to 5.16.
+
+==========  =========================================================  =======
+rule        statement                                                  um
+==========  =========================================================  =======
+Act.b       Activ space                                                0.21
+NW.e        NWell enclosure of an NWell tie                            0.24
+NW.f        NWell space to a substrate tie                             0.24
+pSD.i       pSD enclosure of a PFET gate                               0.30
+pSD.j       pSD space to an NFET gate                                  0.30
+Gat.d       GatPoly space to Activ                                     0.07
+Cnt.a       Cont width                                                 0.16
+Cnt.c       Activ enclosure of Cont                                    0.07
+Cnt.d       GatPoly enclosure of Cont                                  0.07
+Cnt.e       Cont on GatPoly space to Activ                             0.14
+==========  =========================================================  =======

@@ -1,0 +1,56 @@
+# ---------------------------------------------------------------------------
+# test_nodes.py  node lists against their schematics
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from updrail import nodes
+
+ROOT = Path(__file__).resolve().parents[1]
+LIST = ROOT / "cells" / "ddpl_nand2_1.nodes.toml"
+SCHEMATIC = ROOT / "cells" / "ddpl_nand2_1.spice"
+
+
+def write(tmp_path, text):
+    path = tmp_path / "cell.nodes.toml"
+    path.write_text(text)
+    return path
+
+
+def test_nand2_list_matches_schematic():
+    listed = nodes.load(LIST, SCHEMATIC)
+    assert listed["nodes"] == {"X": "Y", "Y": "Y", "X_N": "Y_N", "Y_N": "Y_N"}
+    assert listed["pairs"] == [("Y", "Y_N")]
+
+
+def test_missing_list_fails(tmp_path):
+    with pytest.raises(nodes.NodeError, match="no node list"):
+        nodes.load(tmp_path / "absent.toml", SCHEMATIC)
+
+
+def test_garbled_list_fails(tmp_path):
+    with pytest.raises(nodes.NodeError):
+        nodes.load(write(tmp_path, LIST.read_text().replace("[[pair]]", "[[pair]")), SCHEMATIC)
+
+
+def test_node_missing_from_schematic_fails(tmp_path):
+    with pytest.raises(nodes.NodeError, match="X_Q is not a net"):
+        nodes.load(write(tmp_path, LIST.read_text().replace('name = "X_N"', 'name = "X_Q"')), SCHEMATIC)
+
+
+def test_unknown_kind_fails(tmp_path):
+    with pytest.raises(nodes.NodeError, match="kind 'dynamic'"):
+        nodes.load(write(tmp_path, LIST.read_text().replace('kind = "precharged"', 'kind = "dynamic"', 1)), SCHEMATIC)
+
+
+def test_pair_rail_without_node_fails(tmp_path):
+    text = LIST.read_text().replace('rail = "Y_N"', 'rail = "Y"')
+    with pytest.raises(nodes.NodeError, match="rail Y_N of a pair has no listed node"):
+        nodes.load(write(tmp_path, text), SCHEMATIC)
+
+
+def test_missing_subcircuit_fails(tmp_path):
+    with pytest.raises(nodes.NodeError, match="no subcircuit nokit_nand2"):
+        nodes.load(write(tmp_path, LIST.read_text().replace('cell = "ddpl_nand2_1"', 'cell = "nokit_nand2"')), SCHEMATIC)
