@@ -37,30 +37,36 @@ PRBOUNDARY = (189, 4)
 
 # pSD only marks the PMOS Activ here; its enclosure (pSD.c) is not drawn.
 output_map = {
-    l_ndiffusion:   [ACTIV],
-    l_pdiffusion:   [ACTIV, PSD],
-    l_nwell:        NWELL,
-    l_poly:         GATPOLY,
+    l_ndiffusion:    [ACTIV],
+    l_pdiffusion:    [ACTIV, PSD],
+    l_nwell:         NWELL,
+    l_poly:          GATPOLY,
     l_ndiff_contact: CONT,
     l_pdiff_contact: CONT,
-    l_poly_contact: CONT,
-    l_metal1:       METAL1,
-    l_metal1_pin:   METAL1_PIN,
-    l_metal1_label: METAL1_TXT,
-    l_via1:         VIA1,
-    l_metal2:       METAL2,
-    l_metal2_pin:   METAL2_PIN,
-    l_metal2_label: METAL2_TXT,
-    l_abutment_box: PRBOUNDARY,
+    l_poly_contact:  CONT,
+    l_metal1:        METAL1,
+    l_metal1_pin:    METAL1_PIN,
+    l_metal1_label:  METAL1_TXT,
+    l_via1:          VIA1,
+    l_metal2:        METAL2,
+    l_metal2_pin:    METAL2_PIN,
+    l_metal2_label:  METAL2_TXT,
+    l_abutment_box:  PRBOUNDARY,
 }
 
 # ---------------------------------------------------------------------------
 # Row template
 # ---------------------------------------------------------------------------
 
-# Gates sit two sites apart, because one site is below the contacted gate
-# pitch Gat.a + 2 Cnt.f + Cnt.a = 0.56 um.
-unit_cell_width  = 2 * nm(t.site)
+# Gates sit a whole number of sites apart, at least the contacted gate pitch
+# (Gat.a + 2 Cnt.f + Cnt.a). lclayout draws each Activ half a gate pitch plus
+# a contact pad beyond the outer gate, so the pitch also sets the gap from
+# Activ to the cell side, which must reach activ_clearance.
+CONTACT_PAD    = 160 // 2 + 70
+GATE_PITCH_MIN = max(130 + 2 * 110 + 160, 2 * (nm(t.get("devices", "activ_clearance")) + CONTACT_PAD))
+GATE_SITES     = -(-GATE_PITCH_MIN // nm(t.site))
+
+unit_cell_width  = GATE_SITES * nm(t.site)
 unit_cell_height = nm(t.height)
 
 power_rail_width = nm(t.get("rails", "width"))
