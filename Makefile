@@ -7,7 +7,7 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 STAGE   = /usr/bin/time -f "stage $(1): %e s wall, %U s user, %S s system"
 
-.PHONY: all views gds lef lclayout unit test signoff pending commit-views clean
+.PHONY: all views gds lef lclayout lclayout-0.29 unit test signoff pending commit-views clean
 
 all: views
 
@@ -34,6 +34,17 @@ lef: gds
 
 lclayout: $(VENV)/ready
 	$(PY) -m updrail.lctry inv_2 ddpl_nand2_1
+
+# lclayout 0.0.18 fails under klayout 0.30, so its trial is repeated with 0.29
+LCVENV := build/lclayout-venv
+
+$(LCVENV)/ready:
+	$(PYTHON) -m venv $(LCVENV)
+	$(LCVENV)/bin/pip install --quiet --disable-pip-version-check lclayout==0.0.18 klayout==0.29.12
+	touch $@
+
+lclayout-0.29: $(VENV)/ready $(LCVENV)/ready
+	$(PY) -m updrail.lctry --lclayout $(LCVENV)/bin/lclayout inv_2 ddpl_nand2_1
 
 commit-views: lef
 	cp build/lef/*.lef lef/

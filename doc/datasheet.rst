@@ -36,13 +36,29 @@ The table below records which generator made each cell and why.
 ==============  =========  ====================================================
 cell            generator  reason
 ==============  =========  ====================================================
-ddpl_nand2_1    drawer     LCLAYOUT_NAND2
-inv_2           drawer     LCLAYOUT_INV2
+ddpl_nand2_1    drawer     lclayout's cell was refused by the ring pass and is
+                           2.1 times as wide as the drawn one
+inv_2           drawer     lclayout's cell was refused by the ring pass and is
+                           1.8 times as wide as the drawn one
 tap_1           drawer     a cell with no device, made by the ring pass alone
 ==============  =========  ====================================================
 
-The lclayout trial is repeated by ``make lclayout``, which writes its verdict
-for each cell to ``build/lclayout/report.txt``.
+The lclayout trial runs lclayout 0.0.18 with the project's technology file
+``src/updrail/lctech.py``, judges its layout and then applies the ring pass.
+Its verdicts are written to ``build/lclayout/report.txt``. Two runs were made
+on the same day as the run of section 4, with the results below.
+
+* ``make lclayout`` uses the klayout 0.30.12 that the project installs.
+  lclayout stopped on both cells with a klayout type error in its notch
+  filling step, so no layout was written.
+* ``make lclayout-0.29`` repeats the trial with klayout 0.29.12 in a separate
+  environment. lclayout placed and routed inv_2 in 3.7 s, 4.32 um wide, and
+  ddpl_nand2_1 in 27.7 s, 14.40 um wide. For ddpl_nand2_1 its log reports
+  that the minimum-area constraints were not satisfiable. It joined the gates
+  of the two groups in Metal1, never in poly. The ring pass refused both
+  cells, because their gate contacts lie within 0.07 um (Gat.d) of the inner
+  ptap band. Its NWell starts at 3.15 um instead of 2.20 um, and its pSD
+  covers only the PMOS Activ.
 
 3. ddpl_nand2_1
 ===============

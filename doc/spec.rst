@@ -12,6 +12,12 @@ Every number below is read from ``spec/template.toml`` by the generator, the
 ring pass, the LEF writer and the lclayout technology file. The loader refuses
 a template that breaks one of the kit's rules listed in section 6.
 
+The row keeps the 6.30 um of the architecture's proposal. The device bands of
+ddpl_nand2_1 would fit a row of 4.62 um, but the band above the PMOS devices
+carries the header links and the output pin landings, and ddpl_xor2_1 needs
+the same band for its two pull-up networks, so the row is not shrunk until
+ddpl_xor2_1 is drawn in a smaller one.
+
 The row is built up from the bottom edge as follows.
 
 =========================  ================  ===============================

@@ -58,7 +58,20 @@ def test_device_outside_bands_is_refused():
 def test_poly_across_ring_band_is_refused():
     canvas = device(0.36, 1.20, gate_x=0.70)
     canvas.rect("GatPoly", 0.70, 1.0, 0.83, T.get("devices", "pmos_bottom"))
-    with pytest.raises(ring.RingError, match="crosses the ring band"):
+    with pytest.raises(ring.RingError, match="of the ring band"):
+        ring.apply(canvas, T, WIDTH)
+
+
+def test_poly_at_gate_spacing_from_band_is_accepted():
+    canvas = device(0.36, 1.20, gate_x=0.70)
+    canvas.rect("GatPoly", 0.60, 1.29, 0.90, T.get("ring", "ptap_inner_y") - 0.07)
+    ring.apply(canvas, T, WIDTH)
+
+
+def test_poly_just_inside_gate_spacing_from_band_is_refused():
+    canvas = device(0.36, 1.20, gate_x=0.70)
+    canvas.rect("GatPoly", 0.60, 1.29, 0.90, T.get("ring", "ptap_inner_y") - 0.065)
+    with pytest.raises(ring.RingError, match="within 0.07 um of the ring band"):
         ring.apply(canvas, T, WIDTH)
 
 

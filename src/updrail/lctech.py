@@ -6,6 +6,7 @@ from lclayout.layout.layers import *
 from lclayout.writer.gds_writer import GdsWriter
 
 from updrail import template
+from updrail.draw import LAYERS
 
 t = template.load()
 
@@ -21,18 +22,18 @@ def nm(value):
 db_unit                         = 1e-9
 transistor_channel_width_sizing = 1
 
-ACTIV      = (1, 0)
-GATPOLY    = (5, 0)
-CONT       = (6, 0)
-METAL1     = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TXT = (8, 25)
-METAL2     = (10, 0)
+ACTIV      = LAYERS["Activ"]
+GATPOLY    = LAYERS["GatPoly"]
+CONT       = LAYERS["Cont"]
+METAL1     = LAYERS["Metal1"]
+METAL1_PIN = LAYERS["Metal1.pin"]
+METAL1_TXT = LAYERS["Metal1.text"]
+METAL2     = LAYERS["Metal2"]
 METAL2_PIN = (10, 2)
 METAL2_TXT = (10, 25)
-PSD        = (14, 0)
-VIA1       = (19, 0)
-NWELL      = (31, 0)
+PSD        = LAYERS["pSD"]
+VIA1       = LAYERS["Via1"]
+NWELL      = LAYERS["NWell"]
 PRBOUNDARY = (189, 4)
 
 # pSD only marks the PMOS Activ here; its enclosure (pSD.c) is not drawn.

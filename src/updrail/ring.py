@@ -7,6 +7,7 @@ import klayout.db as db
 from .draw import CONT, CONT_SPACE, M1_ENDCAP, cont, um
 
 EPS = 1e-6
+GATE_TO_ACTIV = 0.07
 
 
 class RingError(ValueError):
@@ -85,10 +86,11 @@ def check_devices(canvas, template, width):
         x1, x2 = box.left * 0.001, box.right * 0.001
         if x1 < dev["gate_clearance"] - EPS or x2 > width - dev["gate_clearance"] + EPS:
             problems.append(f"gate at x {x1:.3f}..{x2:.3f} is nearer than {dev['gate_clearance']} um to the cell side")
-    p_low, p_high = template.get("ring", "ptap_inner_y"), template.get("ring", "ntap_inner_y") + template.get("ring", "width")
+    p_low = template.get("ring", "ptap_inner_y") - GATE_TO_ACTIV
+    p_high = template.get("ring", "ntap_inner_y") + template.get("ring", "width") + GATE_TO_ACTIV
     band = db.Region(db.Box(um(-1), um(p_low), um(width + 1), um(p_high)))
     if not (poly & band).is_empty():
-        problems.append("GatPoly crosses the ring band between the NMOS and PMOS groups")
+        problems.append(f"GatPoly lies within {GATE_TO_ACTIV} um of the ring band between the NMOS and PMOS groups")
     if problems:
         raise RingError(f"{canvas.name}: " + "; ".join(problems))
 
