@@ -5,6 +5,7 @@
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -31,26 +32,17 @@ def t():
 # Layout builders
 # ---------------------------------------------------------------------------
 
-def pair_shapes(width=0.96):
-    shapes = [
-        (M1,     (0.00, -0.24, width, 0.24)),
-        (M1,     (0.00, 6.06, width, 6.54)),
-        (M1,     (0.14, 2.00, 0.34, 3.00)),
-        (M1,     (0.14, 2.80, 0.50, 3.00)),
-        (M1_PIN, (0.14, 2.00, 0.34, 3.00)),
-        (M1,     (0.62, 0.60, 0.82, 5.60)),
-        (M1_PIN, (0.62, 0.60, 0.82, 5.60)),
-        (M1,     (0.40, 1.00, 0.50, 1.60)),
-        (M2,     (0.10, 4.00, 0.60, 4.20)),
-        (M2,     (0.50, 4.00, 0.90, 4.20)),
-        (VIA1,   (0.63, 4.01, 0.81, 4.19)),
-    ]
-    labels = [
-        (M1_LABEL, "VSS", width / 2, 0.00),
-        (M1_LABEL, "VDD", width / 2, 6.30),
-        (M1_LABEL, "A",   0.24, 2.50),
-        (M1_LABEL, "Y",   0.72, 3.00),
-    ]
+CASES = ROOT / "tests" / "cases" / "lef"
+LAYERS = {"Metal1": M1, "Metal1.pin": M1_PIN, "Metal2": M2, "Via1": VIA1}
+
+
+def pair_shapes(width=None):
+    case = tomllib.loads((CASES / "pair.toml").read_text())
+    width = case["width"] if width is None else width
+    shapes = [(M1, (0.00, rail["box"][0], width, rail["box"][1])) for rail in case["rail"]]
+    shapes += [(LAYERS[shape["layer"]], tuple(shape["box"])) for shape in case["shape"]]
+    labels = [(M1_LABEL, rail["name"], width / 2, sum(rail["box"]) / 2) for rail in case["rail"]]
+    labels += [(M1_LABEL, label["text"], *label["at"]) for label in case["label"]]
     return shapes, labels
 
 
@@ -81,57 +73,7 @@ def pair_lef(tmp_path, t, shapes=None, labels=None, ports=PAIR, **options):
 # Pins, obstructions and the site
 # ---------------------------------------------------------------------------
 
-PAIR_LEF = """\
-MACRO pair
-  CLASS CORE ;
-  ORIGIN 0 0 ;
-  FOREIGN pair 0 0 ;
-  SIZE 0.96 BY 6.3 ;
-  SYMMETRY X Y ;
-  SITE updrail_site ;
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.140 2.000 0.340 2.800 ;
-        RECT 0.140 2.800 0.500 3.000 ;
-    END
-  END A
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.620 0.600 0.820 5.600 ;
-    END
-  END Y
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 6.060 0.960 6.540 ;
-    END
-  END VDD
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 -0.240 0.960 0.240 ;
-    END
-  END VSS
-  OBS
-    LAYER Metal1 ;
-      RECT 0.400 1.000 0.500 1.600 ;
-    LAYER Metal2 ;
-      RECT 0.100 4.000 0.900 4.200 ;
-  END
-END pair
-"""
+PAIR_LEF = (CASES / "pair.lef").read_text()
 
 
 def test_pins_and_obstructions(tmp_path, t):
