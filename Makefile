@@ -30,7 +30,7 @@ gds: $(VENV)/ready
 	$(call STAGE,cell generation) $(PY) -m updrail.build --out build/gds
 
 lef: gds
-	$(PY) -m updrail.lef --gds build/gds --out build/lef
+	$(call STAGE,lef) $(PY) -m updrail.lef --gds build/gds --out build/lef
 
 lclayout: $(VENV)/ready
 	$(PY) -m updrail.lctry inv_2 ddpl_nand2_1

@@ -86,9 +86,10 @@ The rail Y stage lies in the left half of the cell and the rail Y_N stage in
 the right half. The two precharge devices share one VSS diffusion and the two
 headers one VDD diffusion. The nearest diffusions of the two rails'
 precharged nodes are X and X_N in the PMOS band, 2.17 um apart as drawn,
-against the 1.0 um of the rail-node spacing. This figure was computed from the
-drawer's own placement. The guard-ring deck, which will measure it from the
-layout, is not built yet.
+against the 1.0 um of the rail-node spacing. The figure was computed from the
+drawer's own placement and equals the five gates and four diffusions between
+the two nodes, 5 x 0.13 um + 4 x 0.38 um. The guard-ring deck, which will
+measure it from the layout, is not built yet.
 
 The pins land on these Metal1 and Metal2 track crossings.
 
