@@ -114,18 +114,22 @@ falling 1.02 to 1.04 ns after the early one.
 ==============================
 
 The CPU time of each stage is kept against the budget in CPU-minutes. The
-figures below come from ``make test`` in a clean clone of commit CI_COMMIT,
-run by ``.ci/run`` with an empty HOME on an 8-core machine.
+figures below come from ``make test`` in a clean clone of commit c7985c2,
+run by ``.ci/run`` with an empty HOME on an 8-core machine, as printed by its
+stage lines. CPU time is user plus system time of the stage and its children.
 
 ==============================  ============  ===========  ===================
 stage                           wall (s)      CPU (s)      budget (CPU-min)
 ==============================  ============  ===========  ===================
-install and unit tests          CI_INSTALL
-cell generation                 CI_GEN                     15
-extraction and                  not built                  60
+install and unit tests          34.8          33.4         5
+cell generation and LEF         0.4           0.4          15
+extraction and                  not built     not built    60
 characterisation
-block place, route and stream   not built                  5
-signoff checks of cells         CI_SIGNOFF                 45
-benches at both corners         not built                  80
-faults                          not built                  30
+block place, route and stream   not built     not built    5
+signoff checks of cells         7.4           33.6         45
+benches at both corners         not built     not built    80
+faults                          not built     not built    30
 ==============================  ============  ===========  ===================
+
+The unit tests include the coupling study of section 3, which runs ngspice
+once.

@@ -24,11 +24,12 @@ class Frame:
         self.p_pad = (round(self.p_bottom - 0.07 - PAD, 4), round(self.p_bottom - 0.07, 4))
         self.n_pad_y = round(sum(self.n_pad) / 2, 4)
         self.p_pad_y = round(sum(self.p_pad) / 2, 4)
-        self.n_pad_m1_top = self.n_pad_y + CONT / 2 + M1_ENDCAP
-        self.p_pad_m1_bottom = self.p_pad_y - CONT / 2 - M1_ENDCAP
-        # highest contact edge of a strap that leaves the NMOS downwards, lowest of one leaving the PMOS upwards
-        self.n_down_high = round(self.n_pad_m1_top - (CONT / 2 + M1_ENDCAP) * 0 - PAD - M1_SPACE - M1_ENDCAP + 0.04, 4)
-        self.p_up_low = round(self.p_pad_y + CONT / 2 + M1_ENDCAP + M1_SPACE + M1_ENDCAP, 4)
+        n_pad_m1_bottom = self.n_pad_y - CONT / 2 - M1_ENDCAP
+        p_pad_m1_top = self.p_pad_y + CONT / 2 + M1_ENDCAP
+
+        # contact limits of straps that leave a device band away from its contact row
+        self.n_down_high = round(n_pad_m1_bottom - M1_SPACE - M1_ENDCAP, 4)
+        self.p_up_low = round(p_pad_m1_top + M1_SPACE + M1_ENDCAP, 4)
 
     def m1(self, k):
         return self.template.m1_track(k)

@@ -34,13 +34,6 @@ class Template:
     kit: str
     values: dict
 
-    def __getattr__(self, name):
-        section, _, key = name.partition("_")
-        try:
-            return self.values[section][key]
-        except KeyError:
-            raise AttributeError(name) from None
-
     def get(self, section, key):
         return self.values[section][key]
 
