@@ -147,12 +147,16 @@ def test_decode_reports_rails_that_fall_together():
 # Runner faults
 # ---------------------------------------------------------------------------
 
+def fake_ngspice(tmp_path, monkeypatch, behaviour):
+    monkeypatch.setattr(sc, "kit_models", lambda: tmp_path)
+    monkeypatch.setattr(sc.shutil, "which", lambda name: "/bin/ngspice")
+    monkeypatch.setattr(sc.subprocess, "run", behaviour)
+
+
 def test_run_fails_on_timeout(tmp_path, monkeypatch):
     def expire(*args, **kwargs):
         raise subprocess.TimeoutExpired(args[0], kwargs.get("timeout"))
-    monkeypatch.setattr(sc, "kit_models", lambda: tmp_path)
-    monkeypatch.setattr(sc.shutil, "which", lambda name: "/bin/ngspice")
-    monkeypatch.setattr(sc.subprocess, "run", expire)
+    fake_ngspice(tmp_path, monkeypatch, expire)
     with pytest.raises(StudyError, match="ran past"):
         sc.run(tmp_path / "run")
 
@@ -160,11 +164,36 @@ def test_run_fails_on_timeout(tmp_path, monkeypatch):
 def test_run_fails_on_ngspice_exit_code(tmp_path, monkeypatch):
     def crash(*args, **kwargs):
         return subprocess.CompletedProcess(args[0], 1, output(figures()), "")
-    monkeypatch.setattr(sc, "kit_models", lambda: tmp_path)
-    monkeypatch.setattr(sc.shutil, "which", lambda name: "/bin/ngspice")
-    monkeypatch.setattr(sc.subprocess, "run", crash)
+    fake_ngspice(tmp_path, monkeypatch, crash)
     with pytest.raises(StudyError, match="exited with 1"):
         sc.run(tmp_path / "run")
+
+
+# ---------------------------------------------------------------------------
+# Hand figure from the deck
+# ---------------------------------------------------------------------------
+
+def test_hand_figure_follows_the_deck():
+    assert sc.hand_figure() == pytest.approx(5e-15 * 1.2 ** 2, rel=1e-12)
+
+
+def test_hand_figure_fails_without_coupling_param(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(sc.DECK.read_text().replace(".param ccouple", "* .param ccouple"))
+    with pytest.raises(StudyError, match="ccouple is missing"):
+        sc.hand_figure(deck)
+
+
+def test_hand_figure_fails_on_garbled_param(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(sc.DECK.read_text().replace("= 5f\n", "= 5ff\n", 1))
+    with pytest.raises(StudyError, match="is no number"):
+        sc.hand_figure(deck)
+
+
+def test_hand_figure_fails_without_deck(tmp_path):
+    with pytest.raises(StudyError, match="no deck"):
+        sc.hand_figure(tmp_path / "absent.sp")
 
 
 def test_kit_models_fails_without_the_kit(tmp_path, monkeypatch):

@@ -18,10 +18,7 @@ DECK = ROOT / "benches" / "study_coupling.sp"
 CELLS = ROOT / "cells"
 RUN = ROOT / "build" / "study_coupling"
 
-VDD       = 1.2
-CCOUPLE   = 5e-15
 DELAY     = 1e-9
-HAND      = CCOUPLE * VDD ** 2
 TOLERANCE = 0.30
 TIMEOUT   = 300
 
@@ -44,6 +41,43 @@ FAULT  = re.compile(r"^\s*error\b|failed!|aborted|timestep too small|fatal", re.
 
 class StudyError(RuntimeError):
     pass
+
+
+# ---------------------------------------------------------------------------
+# Deck parameters
+# ---------------------------------------------------------------------------
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
+PARAM  = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.I)
+NUMBER = re.compile(r"^([-+]?\d*\.?\d+(?:e[-+]?\d+)?)([fpnumk]?)$", re.I)
+
+
+def deck_params(deck=DECK):
+    """The deck's .param values, so the hand figure follows the deck."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise StudyError(f"{deck}: no deck")
+    params = {}
+    for line in deck.read_text().splitlines():
+        m = PARAM.match(line.strip())
+        if not m:
+            continue
+        number = NUMBER.match(m.group(2))
+        if not number:
+            raise StudyError(f"{deck}: .param {m.group(1)} = {m.group(2)!r} is no number")
+        params[m.group(1).lower()] = float(number.group(1)) * SUFFIX[number.group(2).lower()]
+    for name in ("vdd", "ccouple"):
+        if name not in params:
+            raise StudyError(f"{deck}: .param {name} is missing")
+    return params
+
+
+def hand_figure(deck=DECK):
+    params = deck_params(deck)
+    return params["ccouple"] * params["vdd"] ** 2
+
+
+HAND = hand_figure()
 
 
 # ---------------------------------------------------------------------------
