@@ -7,7 +7,7 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 STAGE   = /usr/bin/time -f "stage $(1): %e s wall, %U s user, %S s system"
 
-.PHONY: all views gds lef lclayout lclayout-0.29 unit test signoff pending commit-views clean
+.PHONY: all views gds lef access row-study lclayout lclayout-0.29 unit test signoff pending commit-views clean
 
 all: views
 
@@ -24,7 +24,7 @@ $(VENV)/ready: pyproject.toml
 # Views
 # ---------------------------------------------------------------------------
 
-views: gds lef
+views: gds lef access
 
 gds: $(VENV)/ready
 	$(call STAGE,cell generation) $(PY) -m updrail.build --out build/gds
@@ -32,8 +32,21 @@ gds: $(VENV)/ready
 lef: gds
 	$(call STAGE,lef) $(PY) -m updrail.lef --gds build/gds --out build/lef
 
+access: lef
+	$(call STAGE,access) $(PY) -m updrail.access --gds build/gds --report build/access/report.txt
+
+# every cell drawn on each candidate row height, judged by signoff's drawn checks
+row-study: $(VENV)/ready
+	rm -rf build/row
+	$(PY) -m updrail.study_row prepare
+	for candidate in build/row/h*; do \
+	    [ -f $$candidate/signoff/row.toml ] || continue; \
+	    (cd $$candidate && signoff run signoff/row.toml --only drc,abutment,lvs,lef > signoff.txt 2>&1); \
+	done
+	$(PY) -m updrail.study_row summarise
+
 lclayout: $(VENV)/ready
-	$(PY) -m updrail.lctry inv_2 ddpl_nand2_1
+	$(PY) -m updrail.lctry inv_2 ddpl_nand2_1 ddpl_xor2_1
 
 # lclayout 0.0.18 fails under klayout 0.30, so its trial is repeated with 0.29
 LCVENV := build/lclayout-venv
@@ -63,11 +76,11 @@ pending:
 	@echo "--- signoff/pending ---"
 	@cat signoff/pending
 
+# the pending list is printed even when sign-off fails, and the failure is kept
 test: unit
-	rm -rf build/gds build/lef
+	rm -rf build/gds build/lef build/access
 	$(MAKE) views
-	$(MAKE) signoff
-	$(MAKE) pending
+	$(MAKE) signoff; status=$$?; $(MAKE) pending; exit $$status
 
 clean:
 	rm -rf build

@@ -49,15 +49,16 @@ below is the run of ``make test`` that ``.ci/run`` makes.
      - medium
      - Each DDPL cell commits a node list with its precharged nodes and rail
        pairs.
-     - ``cells/ddpl_nand2_1.nodes.toml`` is checked against the schematic by
-       ``tests/test_nodes.py``, which also fails a list that names a missing
-       net. The deck's tests are not built (pending).
+     - The node lists of ddpl_nand2_1 and ddpl_xor2_1 are checked against
+       their schematics by ``tests/test_nodes.py``, which also fails a list
+       of either cell that names a missing net. The deck's tests are not built
+       (pending).
    * - DR-5
      - A pitch rule measured from tap to tap misses a missing end tap.
      - medium
      - GR.3 is a coverage rule with every point within 0.30 um of a tap
        centre, and the template adds a tap at each ring corner.
-     - ``tests/test_ring.py`` walks every tapped segment of the three cells in
+     - ``tests/test_ring.py`` walks every tapped segment of every drawn cell in
        10 nm steps. The deck and both ``tap_removed`` patches are not built
        (pending).
    * - DR-6
@@ -95,7 +96,7 @@ below is the run of ``make test`` that ``.ci/run`` makes.
      - The ring pass draws pSD per cell, a strip over each ptap segment and a
        cut around each ntap segment. Device Activ stays 0.36 um and gates
        0.48 um from the cell side.
-     - The kit's drc passes on the three cells and on every abutted pair in
+     - The kit's drc passes on the four drawn cells and on every abutted pair in
        make test. ``tests/test_ring.py`` refuses a device just inside either
        clearance. GR.1 is not built (pending).
    * - DR-11
@@ -134,13 +135,81 @@ below is the run of ``make test`` that ``.ci/run`` makes.
      - Every bench of a cell with an SR latch starts with one unjudged cycle.
      - Not built. The decode and block benches will cover it (pending).
 
-2. Cases of the second review
+2. Findings of the review of the changed plan
+=============================================
+
+The table below carries one row for each finding DR-16 to DR-20, which the
+review of the changed plan raised. None of the covering parts is built yet,
+so each row names the part that will cover the finding, and each finding
+stands on ``signoff/pending`` as ``plan:review:DR-n``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-16
+     - A strike in a converter's delay line brings its late rail down early
+       while its own order survives, so the bench prints no upset although
+       the next gate decodes wrongly.
+     - high
+     - Every late rail is judged by its first half-swing crossing, glitches
+       included, against t_crit, also on nodes with no early inputs.
+     - Not built. The qcrit bench's upset criterion and its unit test of a
+       late rail that glitches before t_crit will cover it (pending).
+   * - DR-17
+     - A hold found by decoded order is about 0.2 ns, while a change of A
+       after the early rail lets the late rail fall near 0.7 ns instead of
+       1.5 ns.
+     - high
+     - The hold is the earliest change of A that leaves the late rail no
+       earlier than its nominal time less 10 % of delta. signoff's arcs check
+       cannot see it, so a 'tool:' row with the decode bench and an OpenSTA
+       test stands in.
+     - Not built. The decode bench's window cases and the OpenSTA test of a
+       late A will cover it with cmos2ddpl_1 (pending).
+   * - DR-18
+     - Relative limits on the block's energy admit about 21 fF of coupling
+       between rails, and the block's single supply also feeds cells that
+       switch with the data.
+     - high
+     - The project rows ``adder2_coupling`` (at most 1 fF between rails of
+       two different DDPL signals in the extracted block) and
+       ``adder2_spread`` (at most 5 fJ spread of the DDPL gates' energy per
+       cycle on their own supply) are in ``signoff/updrail.toml`` beside
+       ``adder2_ned`` and ``adder2_nsd``.
+     - Not built. The energy_adder2 bench on the extracted block will print
+       both figures. The rows stand on pending until it exists.
+   * - DR-19
+     - A load on QC makes the flip-flop's 0-to-1 transition draw about
+       5.8 fJ more, so its energy depends on what the user connects.
+     - high
+     - QC is a verification pin with a small max_capacitance, the block flow
+       fails when QC is connected, and energy_dff is measured with QC at
+       that load.
+     - Not built. The energy_dff bench and a unit test of the block flow
+       with QC connected will cover it with ddpl_dff_1 (pending).
+   * - DR-20
+     - 32 vectors at 20 ns and both corners exceed the bench stage's budget
+       before energy_adder2 and the latch strikes are counted.
+     - medium
+     - The block benches run at the shortest period that holds each phase
+       with 30 % to spare, energy_adder2 takes 16 transitions, and the bench
+       stage is budgeted at 120 CPU-minutes.
+     - Not built. The CI stage times in the datasheet will cover it once the
+       benches run (pending).
+
+3. Cases of the second review
 =============================
 
 The second review raised five cases by reading the architecture and the
 specification. Each is entered below with its outcome. A case on a part that
 is not built yet stands on ``signoff/pending`` as a ``plan:review`` row or as
-a project row of ``signoff/updrail.toml``, and its rule is given in section 3.
+a project row of ``signoff/updrail.toml``, and its rule is given in section 4.
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +230,7 @@ a project row of ``signoff/updrail.toml``, and its rule is given in section 3.
        they fell 1 ns apart. With the coupling removed the spread fell to
        -0.04 fJ, so 7.47 fJ is due to the coupling, against 7.2 fJ from
        C V squared. ``tests/test_study_coupling.py`` repeats the run and holds
-       it within 30 % of the hand figure. The routing rule is in section 3,
+       it within 30 % of the hand figure. The routing rule is in section 4,
        the project rows ``adder2_ned`` and ``adder2_nsd`` and
        ``plan:review:rail_coupling`` stand on pending.
    * - 2
@@ -175,22 +244,22 @@ a project row of ``signoff/updrail.toml``, and its rule is given in section 3.
      - The qcrit strike window, from the falling CLK edge to the late event,
        misses output latches and flip-flop internals while CLK is high.
      - not built yet
-     - The qcrit bench is not built. Its rule is in section 3, and
+     - The qcrit bench is not built. Its rule is in section 4, and
        ``plan:review:latch_strikes`` stands on pending.
    * - 4
      - A strike that advances a late rail before t_crit flips the next gate,
        yet the cell bench counts it as harmless.
      - not built yet
-     - The qcrit bench is not built. Its rule is in section 3, and
+     - The qcrit bench is not built. Its rule is in section 4, and
        ``plan:review:late_rail_strikes`` stands on pending.
    * - 5
      - The converter's input window is absent from Liberty, so static timing
        passes blocks that decode wrongly.
      - not built yet
-     - cmos2ddpl_1 is not drawn. Its Liberty rule is in section 3, and
+     - cmos2ddpl_1 is not drawn. Its Liberty rule is in section 4, and
        ``plan:review:converter_window`` stands on pending.
 
-3. Rules for parts not built yet
+4. Rules for parts not built yet
 ================================
 
 The following rules bind the parts that later releases add.
@@ -198,8 +267,10 @@ The following rules bind the parts that later releases add.
 * Routing of adder2 keeps each signal's rail pair at least two Metal2 pitches
   from the rails of every other signal, or shields it with a supply wire. An
   energy bench of adder2's DDPL logic runs on the netlist extracted with
-  coupling capacitance and is held to the rows ``adder2_ned`` (5 %) and
-  ``adder2_nsd`` (1.5 %).
+  coupling capacitance and is held to the rows ``adder2_ned`` (5 %),
+  ``adder2_nsd`` (1.5 %), ``adder2_coupling`` (1 fF between rails of two
+  different signals) and ``adder2_spread`` (5 fJ, DDPL gates on their own
+  supply).
 * ddpl_dff_1 is built from dual-rail storage that returns to a precharged
   state in every cycle, so that its switching is the same for all data. Its
   energy over the four data transitions is held to ``dff_ned_*`` and
@@ -212,7 +283,9 @@ The following rules bind the parts that later releases add.
   cell's early inputs delayed to the block's t_crit. A late rail that falls
   before t_crit counts as an upset even when the cell's own order survives.
 * cmos2ddpl_1's Liberty states the window of A as ``non_seq_setup_falling``
-  and ``non_seq_hold_falling`` against CLK, characterised by the decoded
-  order, with the hold covering the delay line. If signoff cannot judge these
-  groups, a row whose reason starts with 'tool:' stands in pending and the
-  decode bench's window cases stand in for it.
+  and ``non_seq_hold_falling`` against CLK. The setup is found by the decoded
+  order, and the hold by rail timing as the earliest change of A that leaves
+  the late rail no earlier than its nominal time less 10 % of delta (DR-17).
+  signoff's arcs check cannot see an early late rail, so a row whose reason
+  starts with 'tool:' stands in pending, and the decode bench's window cases
+  and an OpenSTA test stand in for it.

@@ -11,6 +11,7 @@ from updrail import nodes
 ROOT = Path(__file__).resolve().parents[1]
 LIST = ROOT / "cells" / "ddpl_nand2_1.nodes.toml"
 SCHEMATIC = ROOT / "cells" / "ddpl_nand2_1.spice"
+GATES = ("ddpl_nand2_1", "ddpl_xor2_1")
 
 
 def write(tmp_path, text):
@@ -19,10 +20,19 @@ def write(tmp_path, text):
     return path
 
 
-def test_nand2_list_matches_schematic():
-    listed = nodes.load(LIST, SCHEMATIC)
+@pytest.mark.parametrize("cell", GATES)
+def test_gate_list_matches_schematic(cell):
+    listed = nodes.load(ROOT / "cells" / f"{cell}.nodes.toml", ROOT / "cells" / f"{cell}.spice")
+    assert listed["cell"] == cell
     assert listed["nodes"] == {"X": "Y", "Y": "Y", "X_N": "Y_N", "Y_N": "Y_N"}
     assert listed["pairs"] == [("Y", "Y_N")]
+
+
+@pytest.mark.parametrize("cell", GATES)
+def test_gate_list_naming_a_missing_net_fails(cell, tmp_path):
+    text = (ROOT / "cells" / f"{cell}.nodes.toml").read_text().replace('name = "X_N"', 'name = "X_M"')
+    with pytest.raises(nodes.NodeError, match="X_M is not a net"):
+        nodes.load(write(tmp_path, text), ROOT / "cells" / f"{cell}.spice")
 
 
 def test_missing_list_fails(tmp_path):

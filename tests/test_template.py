@@ -23,9 +23,9 @@ def replace(key, value):
 
 def test_loads_project_template():
     t = template.load()
-    assert t.height == 6.30
+    assert t.height == 5.04
     assert t.site == 0.48
-    assert t.m1_track(0) == 0.21 and t.m1_track(14) == 6.09
+    assert t.m1_track(0) == 0.21 and t.m1_track(11) == 4.83
     assert t.m2_track(1) == 0.72
 
 

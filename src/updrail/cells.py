@@ -3,8 +3,8 @@
 # ---------------------------------------------------------------------------
 
 from . import ring
-from .draw import (CONT, CONT_POLY, ENDCAP, GATE_L, M1_ENDCAP, Canvas, Chain,
-                   contacts, draw_chain, gate_pad, wire)
+from .draw import (CONT, CONT_POLY, ENDCAP, GATE_L, M1_ENDCAP, V1_ENDCAP, VIA1, Canvas, Chain,
+                   contacts, draw_chain, gate_pad, wire, wire2)
 
 PAD = CONT + 2 * CONT_POLY
 LANDING_X = 0.145
@@ -30,6 +30,11 @@ class Frame:
         # contact limits of straps that leave a device band away from its contact row
         self.n_down_high = round(n_pad_m1_bottom - M1_SPACE - M1_ENDCAP, 4)
         self.p_up_low = round(p_pad_m1_top + M1_SPACE + M1_ENDCAP, 4)
+
+        # highest Metal1 track whose pin landing clears the VDD rail
+        rail_bottom = template.height - template.get("rails", "width") / 2
+        self.top = max(k for k in range(round(template.height / template.get("tracks", "m1_pitch")))
+                       if template.m1_track(k) + LANDING_Y + M1_SPACE <= rail_bottom + 1e-9)
 
     def m1(self, k):
         return self.template.m1_track(k)
@@ -173,7 +178,7 @@ def ddpl_nand2_1(template):
     n2.regions[1] = vss_region
 
     # header node of rail Y, joined above the PMOS
-    h_track = frame.m1(10)
+    h_track = frame.m1(frame.top)
     h_left = strap(canvas, p2, 0, frame, "up", to=h_track + 0.08)
     h_right = strap(canvas, p2, 2, frame, "up", to=h_track + 0.08)
     wire(canvas, h_left, h_track, h_right, h_track)
@@ -182,7 +187,7 @@ def ddpl_nand2_1(template):
     link = frame.m1(4)
     y_x = strap(canvas, n1, 0, frame, "up", to=frame.p_bottom)
     strap(canvas, p1, 0, frame, "down", to=frame.n_top)
-    wire(canvas, y_x, p1.bottom, y_x, frame.m1(11))
+    wire(canvas, y_x, p1.bottom, y_x, frame.m1(frame.top))
     xg = p1.gate("X")["centre"]
     gate_pad(canvas, xg, *frame.n_pad)
     gate_pad(canvas, xg, *frame.p_pad)
@@ -194,7 +199,7 @@ def ddpl_nand2_1(template):
     # rail Y_N: output strap and internal node X_N
     yn_x = strap(canvas, n3, 1, frame, "up", to=frame.p_bottom)
     strap(canvas, p3, 1, frame, "down", to=frame.n_top)
-    wire(canvas, yn_x, p3.bottom, yn_x, frame.m1(11))
+    wire(canvas, yn_x, p3.bottom, yn_x, frame.m1(frame.top))
     xng = p3.gate("X_N")["centre"]
     gate_pad(canvas, xng, *frame.n_pad)
     gate_pad(canvas, xng, *frame.p_pad)
@@ -220,10 +225,128 @@ def ddpl_nand2_1(template):
         landing(canvas, net, frame.m2(track), pin_y, extend_to=gx)
 
     landing(canvas, "CLK", frame.m2(6), link, extend_to=clk_x)
-    landing(canvas, "Y", frame.m2(1), frame.m1(11), extend_to=y_x)
-    landing(canvas, "Y_N", frame.m2(12), frame.m1(11), extend_to=yn_x)
+    landing(canvas, "Y", frame.m2(1), frame.m1(frame.top), extend_to=y_x)
+    landing(canvas, "Y_N", frame.m2(12), frame.m1(frame.top), extend_to=yn_x)
     ring.apply(canvas, template, width)
     return canvas
 
 
-DRAWERS = {"tap_1": tap_1, "inv_2": inv_2, "ddpl_nand2_1": ddpl_nand2_1}
+# ---------------------------------------------------------------------------
+# ddpl_xor2_1
+# ---------------------------------------------------------------------------
+
+# input joins in Metal2: net, bar height above the PMOS pad row or below the channel
+XOR_BARS = (("A_N", 1.05), ("B_N", 1.46), ("A", 1.87), ("B", -1.96))
+
+# input pin landings on the upper channel track: net, gate, Metal2 track
+XOR_PINS = (("B_N", 1, 4), ("B", 2, 7), ("A_N", 6, 10), ("A", 9, 14))
+
+
+def ddpl_xor2_1(template):
+    frame = Frame(template)
+    canvas = Canvas("ddpl_xor2_1")
+    x0 = template.get("devices", "activ_clearance")
+    width = 19 * template.site
+    top = template.height
+
+    # Via1 landings on the pull-up gate pads need a little more room above the pad row
+    frame.p_up_low = round(frame.p_up_low + VIA1 / 2 + V1_ENDCAP - CONT / 2 - M1_ENDCAP, 4)
+
+    # PMOS: inverter of rail Y, both pull-up networks around the headers, inverter of rail Y_N
+    p1 = Chain("p", x0, frame.p_bottom, 1.12, [("Y", 0.425, True), "X", ("VDD", 0.36, True)])
+    p2 = Chain("p", p1.x1 + 0.21, frame.p_bottom, 1.0,
+               [("H", 0.34, True), "A", ("M1", 0.38, False), "B_N", ("X", 0.60, True), "B",
+                ("M2", 0.38, False), "A_N", ("H", 0.38, True), "CLK", ("VDD", 0.38, True), "CLK",
+                ("H_N", 0.38, True), "A_N", ("M3", 0.38, False), "B_N", ("X_N", 0.60, True), "B",
+                ("M4", 0.38, False), "A", ("H_N", 0.34, True)])
+    p3 = Chain("p", p2.x1 + 0.21, frame.p_bottom, 1.12, [("VDD", 0.36, True), "X_N", ("Y_N", 0.425, True)])
+
+    # NMOS: inverters under theirs, precharge pair from under X to under X_N
+    n1 = Chain("n", x0, frame.n_top - 0.74, 0.74, [("Y", 0.425, True), "X", ("VSS", 0.36, True)])
+    x_cont, xn_cont = p2.cont_x(2), p2.cont_x(8)
+    vss = round(xn_cont - x_cont - 2 * (0.275 + GATE_L), 4)
+    n2 = Chain("n", x_cont - 0.15, frame.n_top - 0.5, 0.5,
+               [("X", 0.425, True), "CLK", ("VSS", vss, True), "CLK", ("X_N", 0.425, True)])
+    n3 = Chain("n", p3.x0, frame.n_top - 0.74, 0.74, [("VSS", 0.36, True), "X_N", ("Y_N", 0.425, True)])
+
+    for chain in (p1, p2, p3, n1, n2, n3):
+        draw(canvas, chain, frame)
+
+    # supplies
+    strap(canvas, p1, 1, frame, "up", to=top)
+    strap(canvas, p2, 5, frame, "up", to=top)
+    strap(canvas, p3, 0, frame, "up", to=top)
+    strap(canvas, n1, 1, frame, "down", to=0.0)
+    strap(canvas, n3, 0, frame, "down", to=0.0)
+    vss_region = n2.regions[1]
+    for x in (vss_region["x1"] + 0.25, vss_region["x2"] - 0.25):
+        n2.regions[1] = dict(vss_region, x1=x - 0.2, x2=x + 0.2)
+        strap(canvas, n2, 1, frame, "down", to=0.0)
+    n2.regions[1] = vss_region
+
+    # header nodes, joined above the PMOS
+    h_track = frame.m1(frame.top)
+    for left, right in ((0, 4), (6, 10)):
+        x1 = strap(canvas, p2, left, frame, "up", to=h_track + 0.08)
+        x2 = strap(canvas, p2, right, frame, "up", to=h_track + 0.08)
+        wire(canvas, x1, h_track, x2, h_track)
+
+    # rail Y: output strap, and X down to its precharge drain and along the lower channel track
+    link = frame.m1(4)
+    y_x = strap(canvas, n1, 0, frame, "up", to=frame.p_bottom)
+    strap(canvas, p1, 0, frame, "down", to=frame.n_top)
+    wire(canvas, y_x, p1.bottom, y_x, frame.m1(frame.top))
+    xg = p1.gate("X")["centre"]
+    gate_pad(canvas, xg, *frame.n_pad)
+    gate_pad(canvas, xg, *frame.p_pad)
+    wire(canvas, xg, frame.n_pad_y, xg, frame.p_pad_y)
+    x_x = strap(canvas, p2, 2, frame, "down", to=link - 0.08)
+    strap(canvas, n2, 0, frame, "up", to=link + 0.08)
+    wire(canvas, xg, link, x_x, link)
+    landing(canvas, "Y", frame.m2(1), frame.m1(frame.top), extend_to=y_x)
+
+    # rail Y_N: the same, mirrored
+    yn_x = strap(canvas, n3, 1, frame, "up", to=frame.p_bottom)
+    strap(canvas, p3, 1, frame, "down", to=frame.n_top)
+    wire(canvas, yn_x, p3.bottom, yn_x, frame.m1(frame.top))
+    xng = p3.gate("X_N")["centre"]
+    gate_pad(canvas, xng, *frame.n_pad)
+    gate_pad(canvas, xng, *frame.p_pad)
+    wire(canvas, xng, frame.n_pad_y, xng, frame.p_pad_y)
+    xn_x = strap(canvas, p2, 8, frame, "down", to=link - 0.08)
+    strap(canvas, n2, 2, frame, "up", to=link + 0.08)
+    wire(canvas, xn_x, link, xng, link)
+    landing(canvas, "Y_N", frame.m2(17), frame.m1(frame.top), extend_to=yn_x)
+
+    # clock: poly bars over both headers and both precharge devices
+    p_bar = poly_bar(canvas, p2, "CLK", frame.p_pad)
+    poly_bar(canvas, n2, "CLK", frame.n_pad)
+    clk_x = round((p_bar[0] + p_bar[1]) / 2, 4)
+    gate_pad(canvas, clk_x, *frame.n_pad)
+    gate_pad(canvas, clk_x, *frame.p_pad)
+    wire(canvas, clk_x, frame.n_pad_y, clk_x, frame.p_pad_y)
+    landing(canvas, "CLK", frame.m2(9), link, extend_to=clk_x)
+
+    # inputs: a Via1 on every pull-up gate pad, each net joined by one Metal2 bar
+    for gate in p2.gates:
+        if gate["net"] != "CLK":
+            gate_pad(canvas, gate["centre"], *frame.p_pad, via=True)
+    for net, rise in XOR_BARS:
+        xs = [g["centre"] for g in p2.gates if g["net"] == net]
+        y = round(frame.p_pad_y + rise, 4)
+        for x in xs:
+            wire2(canvas, x, frame.p_pad_y, x, y)
+        wire2(canvas, xs[0], y, xs[-1], y)
+
+    # input pins: a stub from one pad of each net down to its landing
+    pin_y = frame.m1(5)
+    for net, index, track in XOR_PINS:
+        gx = p2.gates[index]["centre"]
+        wire(canvas, gx, frame.p_pad_y, gx, pin_y)
+        landing(canvas, net, frame.m2(track), pin_y, extend_to=gx)
+
+    ring.apply(canvas, template, width)
+    return canvas
+
+
+DRAWERS = {"tap_1": tap_1, "inv_2": inv_2, "ddpl_nand2_1": ddpl_nand2_1, "ddpl_xor2_1": ddpl_xor2_1}

@@ -34,6 +34,12 @@ ENDCAP      = 0.18
 M1_ENDCAP   = 0.05
 POLY_SPACE  = 0.18
 ACTIV_SPACE = 0.21
+VIA1        = 0.19
+V1_M1       = 0.01
+V1_ENDCAP   = 0.05
+M2_WIDTH    = 0.20
+M2_SPACE    = 0.21
+V1_PAD_LENGTH = 0.43
 
 
 def um(value):
@@ -159,13 +165,40 @@ def contacts(canvas, chain, index, align, low=None, high=None):
     return x, rows[0] - CONT / 2, rows[-1] + CONT / 2
 
 
-def gate_pad(canvas, x, pad_low, pad_high, poly_from=None, poly_to=None):
-    """Poly landing with one contact and its Metal1, centred at x."""
+def gate_pad(canvas, x, pad_low, pad_high, via=False):
+    """Poly landing with one contact and its Metal1, centred at x; with via, a Via1 on top."""
     y = (pad_low + pad_high) / 2
     half = CONT / 2 + CONT_POLY
     canvas.rect("GatPoly", x - half, pad_low, x + half, pad_high)
-    if poly_from is not None:
-        canvas.rect("GatPoly", poly_from, pad_low, poly_to, pad_high)
     cont(canvas, x, y)
-    canvas.rect("Metal1", x - CONT / 2, y - CONT / 2 - M1_ENDCAP, x + CONT / 2, y + CONT / 2 + M1_ENDCAP)
+    if via:
+        # a lone Via1 landing is below the Metal1 area rule, so it runs on towards the channel
+        via1(canvas, x, y)
+        top = y + VIA1 / 2 + V1_ENDCAP
+        canvas.rect("Metal1", x - VIA1 / 2 - V1_M1, top - V1_PAD_LENGTH, x + VIA1 / 2 + V1_M1, top)
+    else:
+        canvas.rect("Metal1", x - CONT / 2, y - CONT / 2 - M1_ENDCAP, x + CONT / 2, y + CONT / 2 + M1_ENDCAP)
     return y
+
+
+# ---------------------------------------------------------------------------
+# Via1 and Metal2
+# ---------------------------------------------------------------------------
+
+def via1(canvas, x, y):
+    """Via1 with Metal1 and Metal2 endcaps above and below."""
+    h = VIA1 / 2
+    canvas.rect("Via1", x - h, y - h, x + h, y + h)
+    canvas.rect("Metal1", x - h - V1_M1, y - h - V1_ENDCAP, x + h + V1_M1, y + h + V1_ENDCAP)
+    canvas.rect("Metal2", x - M2_WIDTH / 2, y - h - V1_ENDCAP, x + M2_WIDTH / 2, y + h + V1_ENDCAP)
+
+
+def wire2(canvas, x1, y1, x2, y2):
+    """Metal2 centre-line wire, horizontal or vertical, ends flush with the centre points."""
+    h = M2_WIDTH / 2
+    if abs(y1 - y2) < 1e-9:
+        canvas.rect("Metal2", min(x1, x2) - h, y1 - h, max(x1, x2) + h, y1 + h)
+    elif abs(x1 - x2) < 1e-9:
+        canvas.rect("Metal2", x1 - h, min(y1, y2) - h, x1 + h, max(y1, y2) + h)
+    else:
+        raise ValueError("Metal2 wires are horizontal or vertical")

@@ -5,6 +5,7 @@
 import argparse
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -13,6 +14,7 @@ from updrail import template as template_module
 
 DBU      = 0.001
 BOUNDARY = (189, 0)
+VIA1     = (19, 0)
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 
 # LEF layer, drawing, label
@@ -118,7 +120,7 @@ def _rects(polygons, where, layer):
 # Pins and obstructions
 # ---------------------------------------------------------------------------
 
-def _port_names(ports, where):
+def port_names(ports, where):
     names = []
     for kind in ("inputs", "outputs"):
         listed = ports.get(kind)
@@ -130,42 +132,101 @@ def _port_names(ports, where):
     return names
 
 
-def _connect(layout, top, where, names):
-    # pins: port -> [(layer, rects)], one entry per labelled piece of metal
-    pins = {name: [] for name in names}
-    obstructions = []
+# Metal1 and Metal2 joined through Via1
+@dataclass(eq=False)
+class Net:
+    name:   str | None
+    rects:  list
+    metals: dict
 
-    for layer, drawing, label in METALS:
+
+def _find(parent, k):
+    while parent[k] != k:
+        parent[k] = parent[parent[k]]
+        k = parent[k]
+    return k
+
+
+def _covers(polygon, via):
+    if not via.bbox().inside(polygon.bbox()):
+        return False
+    return (db.Region(via) - db.Region(polygon)).is_empty()
+
+
+def _nets(layout, top, where, names):
+    # merged metal pieces in a fixed order
+    pieces = []
+    for layer, drawing, _ in METALS:
         region, _ = _shapes(layout, top, drawing)
-        _, texts = _shapes(layout, top, label)
-        pieces = [(_rects([piece], where, layer), piece) for piece in region.merged().each()]
-        pieces.sort(key=lambda item: item[0])
-        owners = [None] * len(pieces)
+        pieces += [(layer, _rects([piece], where, layer), piece) for piece in region.merged().each()]
+    pieces.sort(key=lambda item: (item[0], item[1]))
+    parent = list(range(len(pieces)))
 
+    # Via1 joins the Metal1 and Metal2 pieces that both cover it
+    vias, _ = _shapes(layout, top, VIA1)
+    for via in vias.each():
+        hits = [k for k, (_, _, piece) in enumerate(pieces) if _covers(piece, via)]
+        if {pieces[k][0] for k in hits} != {layer for layer, _, _ in METALS}:
+            continue
+        for k in hits[1:]:
+            parent[_find(parent, k)] = _find(parent, hits[0])
+
+    # labels name whole nets
+    piece_owners, net_owners = {}, {}
+    for layer, _, label in METALS:
+        _, texts = _shapes(layout, top, label)
         for text in texts:
             port, point = text.string, db.Point(text.x, text.y)
-            if port not in pins:
+            if port not in names:
                 raise LefError(f"{where}: {layer} label {port!r} at {_um(text.x)} {_um(text.y)} is not a port")
-            hits = [k for k, (_, piece) in enumerate(pieces) if piece.inside(point)]
+            hits = [k for k, (on, _, piece) in enumerate(pieces) if on == layer and piece.inside(point)]
             if not hits:
                 raise LefError(f"{where}: {layer} label {port} at {_um(text.x)} {_um(text.y)} is on no {layer}")
             for k in hits:
-                if owners[k] not in (None, port):
-                    raise LefError(f"{where}: {layer} labels {owners[k]} and {port} short on one piece of metal")
-                owners[k] = port
+                root = _find(parent, k)
+                if piece_owners.get(k, port) != port:
+                    raise LefError(f"{where}: {layer} labels {piece_owners[k]} and {port} short on one piece of metal")
+                if net_owners.get(root, port) != port:
+                    raise LefError(f"{where}: labels {net_owners[root]} and {port} short through Via1 and Metal2")
+                piece_owners[k] = net_owners[root] = port
 
-        for k, (rects, _) in enumerate(pieces):
-            if owners[k] is None:
-                obstructions += [(layer, rect) for rect in rects]
-            else:
-                pins[owners[k]].append((layer, rects))
+    # pieces grouped by net
+    groups = {}
+    for k, (layer, rects, piece) in enumerate(pieces):
+        groups.setdefault(_find(parent, k), []).append((layer, rects, piece))
+    nets = []
+    for root, members in groups.items():
+        metals = {layer: db.Region() for layer, _, _ in METALS}
+        for layer, _, piece in members:
+            metals[layer].insert(piece)
+        rects = sorted((layer, rect) for layer, rects, _ in members for rect in rects)
+        nets.append(Net(net_owners.get(root), rects, metals))
+    return sorted(nets, key=lambda net: net.rects)
 
-    for name, pieces in pins.items():
-        if not pieces:
+
+def connect(layout, top, where, names):
+    pins = {name: [] for name in names}
+    obstructions = []
+    for net in _nets(layout, top, where, names):
+        if net.name is None:
+            obstructions.append(net)
+        else:
+            pins[net.name].append(net)
+
+    for name, nets in pins.items():
+        if not nets:
             raise LefError(f"{where}: port {name} has no label on metal")
-        if len(pieces) > 1 and name not in SUPPLIES:
-            raise LefError(f"{where}: port {name} is labelled on {len(pieces)} separate pieces of metal")
+        if len(nets) > 1 and name not in SUPPLIES:
+            raise LefError(f"{where}: port {name} is labelled on {len(nets)} separate pieces of metal")
     return pins, obstructions
+
+
+def read_cell(gds_path, cell, template, names):
+    where = f"{gds_path}: {cell}"
+    layout, top = _read(gds_path, cell)
+    box = _outline(layout, top, where, template)
+    pins, obstructions = connect(layout, top, where, list(names) + list(SUPPLIES))
+    return box, pins, obstructions
 
 
 # ---------------------------------------------------------------------------
@@ -183,11 +244,8 @@ def _rect_lines(rects, indent):
 
 
 def write_cell_lef(gds_path, cell, template, ports):
-    where = f"{gds_path}: {cell}"
-    names = _port_names(ports, where)
-    layout, top = _read(gds_path, cell)
-    box = _outline(layout, top, where, template)
-    pins, obstructions = _connect(layout, top, where, names + list(SUPPLIES))
+    names = port_names(ports, f"{gds_path}: {cell}")
+    box, pins, obstructions = read_cell(gds_path, cell, template, names)
 
     directions = {name: "INPUT" for name in ports["inputs"]}
     directions.update({name: "OUTPUT" for name in ports["outputs"]})
@@ -209,15 +267,15 @@ def write_cell_lef(gds_path, cell, template, ports):
             lines += ["    DIRECTION INOUT ;", f"    USE {SUPPLIES[name]} ;", "    SHAPE ABUTMENT ;"]
         else:
             lines += [f"    DIRECTION {directions[name]} ;", "    USE SIGNAL ;"]
-        for layer, rects in sorted(pins[name]):
+        for net in pins[name]:
             lines.append("    PORT")
-            lines += _rect_lines([(layer, rect) for rect in rects], "      ")
+            lines += _rect_lines(net.rects, "      ")
             lines.append("    END")
         lines.append(f"  END {name}")
 
     if obstructions:
         lines.append("  OBS")
-        lines += _rect_lines(sorted(obstructions), "    ")
+        lines += _rect_lines(sorted(rect for net in obstructions for rect in net.rects), "    ")
         lines.append("  END")
 
     lines.append(f"END {cell}")
@@ -266,7 +324,7 @@ def load_cells(cells_toml):
         if not isinstance(table, dict):
             raise LefError(f"{cells_toml}: {cell} is not a table")
         ports = {"inputs": table.get("inputs"), "outputs": table.get("outputs")}
-        _port_names(ports, f"{cells_toml}: {cell}")
+        port_names(ports, f"{cells_toml}: {cell}")
         cells[cell] = ports
     return cells
 

@@ -36,7 +36,7 @@ box   = [0.62, 0.60, 0.82, 5.60]
 layer = "Metal1.pin"
 box   = [0.62, 0.60, 0.82, 5.60]
 
-# obstructions: an unlabelled Metal1 island and a Metal2 wire over a via
+# obstructions: an unlabelled Metal1 island and a Metal2 wire over a via on no Metal1
 [[shape]]
 layer = "Metal1"
 box   = [0.40, 1.00, 0.50, 1.60]
@@ -51,7 +51,7 @@ box   = [0.50, 4.00, 0.90, 4.20]
 
 [[shape]]
 layer = "Via1"
-box   = [0.63, 4.01, 0.81, 4.19]
+box   = [0.21, 4.01, 0.39, 4.19]
 
 [[label]]
 text = "A"
