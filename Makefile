@@ -57,7 +57,7 @@ $(LCVENV)/ready:
 	touch $@
 
 lclayout-0.29: $(VENV)/ready $(LCVENV)/ready
-	$(PY) -m updrail.lctry --lclayout $(LCVENV)/bin/lclayout inv_2 ddpl_nand2_1
+	$(PY) -m updrail.lctry --lclayout $(LCVENV)/bin/lclayout inv_2 ddpl_nand2_1 ddpl_xor2_1
 
 commit-views: lef
 	cp build/lef/*.lef lef/

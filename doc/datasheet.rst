@@ -5,12 +5,12 @@ updrail datasheet
 1. Cells
 ========
 
-The first release holds one DDPL gate and two plain cells on the 6.30 um row
-template of the updrail row template specification. Every cell is drawn by
+The first release holds two DDPL gates and two plain cells on the 5.04 um
+row template of the updrail row template specification. Every cell is drawn by
 the project's klayout.db drawer and finished by its ring pass, which adds the
 rails, both guard rings, NWell, pSD, the boundary and the rail labels. Each
 cell passes signoff's drc, abutment, lvs, pex, lef and original checks in the
-run named in section 4.
+run named in section 5.
 
 The cells' sizes are given below beside the kit's cells of the same function.
 The kit's cells sit on its 3.78 um rows without guard rings.
@@ -18,15 +18,19 @@ The kit's cells sit on its 3.78 um rows without guard rings.
 ==============  ==========  ===========  ==========  ===================  ============
 cell            width (um)  height (um)  area (um2)  kit cell             area (um2)
 ==============  ==========  ===========  ==========  ===================  ============
-ddpl_nand2_1    6.72        6.30         42.34       sg13g2_nand2_1       7.26
+ddpl_nand2_1    6.72        5.04         33.87       sg13g2_nand2_1       7.26
                                                      and sg13g2_and2_1    and 9.07
-inv_2           2.40        6.30         15.12       sg13g2_inv_2         7.26
-tap_1           0.48        6.30         3.02        none
+ddpl_xor2_1     9.12        5.04         45.96       sg13g2_xor2_1        14.52
+                                                     and sg13g2_xnor2_1   and 14.52
+inv_2           2.40        5.04         12.10       sg13g2_inv_2         7.26
+tap_1           0.48        5.04         2.42        none
 ==============  ==========  ===========  ==========  ===================  ============
 
-The areas are the figures ``CELL.area_um2`` of signoff's lvs check. A DDPL
-gate carries both rails of its output, so it is set beside the kit's NAND and
-AND together.
+The areas are the figures ``CELL.area_um2`` of signoff's lvs check, and the
+kit's areas are the sizes in its standard-cell LEF. A DDPL gate carries both
+rails of its output, so it is set beside the kit's two cells of the two
+functions together. ddpl_nand2_1 takes 2.1 times, ddpl_xor2_1 1.6 times and
+inv_2 1.7 times the kit's area.
 
 2. Generators
 =============
@@ -46,7 +50,7 @@ tap_1           drawer     a cell with no device, made by the ring pass alone
 The lclayout trial runs lclayout 0.0.18 with the project's technology file
 ``src/updrail/lctech.py``, judges its layout and then applies the ring pass.
 Its verdicts are written to ``build/lclayout/report.txt``. Two runs were made
-on the same day as the run of section 4, with the results below.
+on the same day as the run of section 5, with the results below.
 
 * ``make lclayout`` uses the klayout 0.30.12 that the project installs.
   lclayout stopped on both cells with a klayout type error in its notch
@@ -91,7 +95,8 @@ drawer's own placement and equals the five gates and four diffusions between
 the two nodes, 5 x 0.13 um + 4 x 0.38 um. The guard-ring deck, which will
 measure it from the layout, is not built yet.
 
-The pins land on these Metal1 and Metal2 track crossings.
+The pins land on these Metal1 and Metal2 track crossings, as the pin access
+check of the build reports them.
 
 ======  ===========  ===========
 pin     x (um)       y (um)
@@ -101,8 +106,8 @@ A_N     2.64         2.31
 B       4.56         2.31
 B_N     1.68         2.31
 CLK     3.12         1.89
-Y       0.72         4.83
-Y_N     6.00         4.83
+Y       0.72         4.41
+Y_N     6.00         4.41
 ======  ===========  ===========
 
 The study ``python3 -m updrail.study_coupling`` drives two such gates from
@@ -110,7 +115,50 @@ ideal input rails at tt, 1.20 V and 25 C, with a 1 ns delay between early and
 late rails. It decoded all four input pairs in the right order, the late rail
 falling 1.02 to 1.04 ns after the early one.
 
-4. Continuous integration time
+4. ddpl_xor2_1
+==============
+
+The gate has the structure of the DDPL paper's XOR/XNOR gate (An efficient
+low power DPA resistant Delay-based Dual-Rail Pre-charge logic, Table I), 16
+devices with no keeper. Each rail has a PMOS header gated by CLK, two series
+PMOS pairs in parallel between the header node and the internal node, an
+NMOS precharge device gated by CLK and an output inverter. The pairs of rail Y
+are gated by (A, B_N) and (A_N, B), and the pairs of rail Y_N by (A_N, B_N)
+and (A, B), so that Y = CLK | ((A | B_N) & (A_N | B)) and
+Y_N = CLK | ((A | B) & (A_N | B_N)). Every device has the size of the same
+device in ddpl_nand2_1.
+
+The eight pull-up devices and both headers form one diffusion strip, with
+the two headers sharing the VDD diffusion in the middle. Each header node has
+a diffusion at either end of its pull-up network, and the two are joined by a
+Metal1 link on track 10. Every input drives one gate in each rail's network,
+so the two gates of an input lie on either side of the clock and internal-node
+straps that cross the channel. They are joined by Metal2 bars, A_N, B_N and A
+over the PMOS band and B over the NMOS band, each reached through a Via1 on
+the gate's contact pad. The bars are part of the input pins in the LEF.
+
+The nearest diffusions of the two rails' precharged nodes are X and X_N in the
+PMOS band, 2.68 um apart as drawn. The figure is the drawer's placement and
+equals the six gates and five diffusions between the two nodes,
+6 x 0.13 um + 5 x 0.38 um. The guard-ring deck, which will measure it from
+the layout, is not built yet.
+
+The pins land on these Metal1 and Metal2 track crossings, as the pin access
+check of the build reports them.
+
+======  ===========  ===========
+pin     x (um)       y (um)
+======  ===========  ===========
+A       6.96         2.31
+A_N     5.04         2.31
+B       3.60         2.31
+B_N     2.16         2.31
+CLK     4.56         1.89
+Y       0.72         4.41
+Y_N     8.40         4.41
+======  ===========  ===========
+
+5. Continuous integration time
 ==============================
 
 The CPU time of each stage is kept against the budget in CPU-minutes. The
@@ -127,7 +175,7 @@ extraction and                  not built     not built    60
 characterisation
 block place, route and stream   not built     not built    5
 signoff checks of cells         7.4           33.6         45
-benches at both corners         not built     not built    80
+benches at both corners         not built     not built    120
 faults                          not built     not built    30
 ==============================  ============  ===========  ===================
 

@@ -5,18 +5,36 @@ updrail row template specification
 1. Row
 ======
 
-Every updrail cell is drawn on one row template, 6.30 um tall, with the site
-``updrail_site`` of 0.48 um by 6.30 um and symmetry Y. The row does not abut
+Every updrail cell is drawn on one row template, 5.04 um tall, with the site
+``updrail_site`` of 0.48 um by 5.04 um and symmetry Y. The row does not abut
 the kit's 3.78 um rows, so the library's plain CMOS cells share this template.
 Every number below is read from ``spec/template.toml`` by the generator, the
 ring pass, the LEF writer and the lclayout technology file. The loader refuses
 a template that breaks one of the kit's rules listed in section 6.
 
-The row keeps the 6.30 um of the architecture's proposal. The device bands of
-ddpl_nand2_1 would fit a row of 4.62 um, but the band above the PMOS devices
-carries the header links and the output pin landings, and ddpl_xor2_1 needs
-the same band for its two pull-up networks, so the row is not shrunk until
-ddpl_xor2_1 is drawn in a smaller one.
+The height was chosen by the row-height study (``make row-study``), which
+draws every cell on rows of 4.62, 5.04, 5.46, 5.88 and 6.30 um and judges each
+row with signoff's drc, abutment, lvs and lef checks and with the pin access
+check of section 2. Every candidate keeps the lower half of the template and
+the distance of the PMOS band from VDD, so only the PMOS band and the space
+above it change. The cells keep their widths on every row that they fit, so
+the area grows with the height. The row of 4.62 um is refused, because its
+PMOS band of 0.96 um cannot hold the 1.12 um PMOS of the output inverters.
+The row of 5.04 um gives the smallest total area with every pin on a Metal1
+and Metal2 track crossing of its own, and it is adopted. The study's report
+``doc/row_height.txt`` gives the areas of every candidate, and the two ends of
+the choice are compared below.
+
+=============  ============  ============  ============  ============
+row (um)       ddpl_nand2_1  ddpl_xor2_1   inv_2         total
+=============  ============  ============  ============  ============
+5.04           33.87         45.96         12.10         91.93
+6.30           42.34         57.46         15.12         114.91
+=============  ============  ============  ============  ============
+
+The areas are in um2, as signoff's lvs check reports them in the study's runs.
+The lower row saves 20 % of the area. It leaves one Metal1 track above the
+PMOS devices, which carries the header links and the output pin landings.
 
 The row is built up from the bottom edge as follows.
 
@@ -31,23 +49,33 @@ inner ptap band            1.66 to 1.96      untapped but in tap columns
 NWell lower edge           2.20              continuous along the row
 inner ntap band            2.44 to 2.74      untapped but in tap columns
 PMOS gate contact row      2.81 to 3.11      GatPoly landing, one Cont each
-PMOS device band           3.18 to 5.82      widths up to 2.64 um
-ntap band under VDD        6.15 to 6.45      tapped at 0.48 um pitch
-VDD rail, Metal1           6.06 to 6.54      centred on the top edge
+PMOS device band           3.18 to 4.56      widths up to 1.38 um
+ntap band under VDD        4.89 to 5.19      tapped at 0.48 um pitch
+VDD rail, Metal1           4.80 to 5.28      centred on the top edge
 =========================  ================  ===============================
 
 2. Routing grid
 ===============
 
 Metal1 tracks run horizontally at a pitch of 0.42 um with an offset of
-0.21 um, so the row holds 15 tracks, the first and last under the rails.
+0.21 um, so the row holds 12 tracks, the first and last under the rails.
 Metal2 tracks run vertically at a pitch of 0.48 um with an offset of 0.24 um.
 
 Every signal pin is a Metal1 shape that contains one Via1 landing of
-0.29 um by 0.21 um centred on a crossing of a Metal1 and a Metal2 track, with
-no other Metal1 within 0.18 um of the landing. The first and last Metal2
-tracks of a cell lie too near the Metal1 straps on the cell sides and are
-never used for pins.
+0.29 um by 0.21 um centred on a crossing of a Metal1 and a Metal2 track. No
+Metal1 of another net lies within 0.18 um of the landing, and no Metal2 of
+another net within 0.21 um of its Via1. Each pin has a crossing of its own.
+The build checks this on every cell with ``python3 -m updrail.access``, which
+fails when a pin has no such crossing. The input and clock pins sit on
+tracks 4 and 5 between the inner ring bands, and the output pins of the DDPL
+gates on track 10, the highest track whose landing clears the VDD rail. The
+first and last Metal2 tracks of a cell lie too near the Metal1 straps on the
+cell sides and are never used for pins.
+
+A cell may use Metal2 inside. ddpl_xor2_1 joins the two gates of each input
+with a Metal2 bar, three over the PMOS band and one over the NMOS band, so
+its input pins hold Metal1 and Metal2 shapes, which the LEF writer follows
+through Via1.
 
 3. Guard rings
 ==============
