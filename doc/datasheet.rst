@@ -40,29 +40,36 @@ The table below records which generator made each cell and why.
 ==============  =========  ====================================================
 cell            generator  reason
 ==============  =========  ====================================================
-ddpl_nand2_1    drawer     lclayout's cell was refused by the ring pass and is
-                           2.1 times as wide as the drawn one
-inv_2           drawer     lclayout's cell was refused by the ring pass and is
-                           1.8 times as wide as the drawn one
+ddpl_nand2_1    drawer     lclayout's cell was refused by the ring pass
+ddpl_xor2_1     drawer     lclayout found no placement that met its
+                           constraints and wrote no layout
+inv_2           drawer     lclayout's cell was refused by the ring pass
 tap_1           drawer     a cell with no device, made by the ring pass alone
 ==============  =========  ====================================================
 
 The lclayout trial runs lclayout 0.0.18 with the project's technology file
 ``src/updrail/lctech.py``, judges its layout and then applies the ring pass.
-Its verdicts are written to ``build/lclayout/report.txt``. Two runs were made
-on the same day as the run of section 5, with the results below.
+Its verdicts are written to ``build/lclayout/report.txt``. The runs below were
+made on the 5.04 um row, on the same day as the run of section 5.
 
-* ``make lclayout`` uses the klayout 0.30.12 that the project installs.
-  lclayout stopped on both cells with a klayout type error in its notch
-  filling step, so no layout was written.
-* ``make lclayout-0.29`` repeats the trial with klayout 0.29.12 in a separate
-  environment. lclayout placed and routed inv_2 in 3.7 s, 4.32 um wide, and
-  ddpl_nand2_1 in 27.7 s, 14.40 um wide. For ddpl_nand2_1 its log reports
-  that the minimum-area constraints were not satisfiable. It joined the gates
-  of the two groups in Metal1, never in poly. The ring pass refused both
-  cells, because their gate contacts lie within 0.07 um (Gat.d) of the inner
-  ptap band. Its NWell starts at 3.15 um instead of 2.20 um, and its pSD
-  covers only the PMOS Activ.
+* ``make lclayout-0.29`` runs the trial with klayout 0.29.12 in a separate
+  environment. lclayout placed and routed inv_2 in 3.5 s and ddpl_nand2_1 in
+  23.0 s. The ring pass refused both cells, because their gate poly lies
+  within 0.07 um (Gat.d) of the ring band between the two groups. For
+  ddpl_nand2_1 its log reports that the minimum-area constraints were not
+  satisfiable. For ddpl_xor2_1 it stopped after 46.8 s with the same message
+  and wrote no layout.
+* ``python3 -m updrail.lctry ddpl_xor2_1`` with the klayout 0.30.12 that the
+  project installs stopped after 47.9 s with a klayout type error in
+  lclayout's notch filling step, as it did for the other cells in the first
+  release, so no layout was written. inv_2 and ddpl_nand2_1 were not run
+  again with this version.
+
+In the trial of the first release on the 6.30 um row, lclayout's inv_2 was
+4.32 um and its ddpl_nand2_1 14.40 um wide, against 2.40 um and 6.72 um as
+drawn. It joined the gates of the two groups in Metal1, never in poly. Its
+NWell started at 3.15 um instead of 2.20 um, and its pSD covered only the
+PMOS Activ.
 
 3. ddpl_nand2_1
 ===============
@@ -162,19 +169,20 @@ Y_N     8.40         4.41
 ==============================
 
 The CPU time of each stage is kept against the budget in CPU-minutes. The
-figures below come from ``make test`` in a clean clone of commit c7985c2,
+figures below come from ``make test`` in a clean clone of commit d6e533b,
 run by ``.ci/run`` with an empty HOME on an 8-core machine, as printed by its
 stage lines. CPU time is user plus system time of the stage and its children.
 
 ==============================  ============  ===========  ===================
 stage                           wall (s)      CPU (s)      budget (CPU-min)
 ==============================  ============  ===========  ===================
-install and unit tests          34.8          33.4         5
-cell generation and LEF         0.4           0.4          15
+install and unit tests          44.2          42.9         5
+cell generation, LEF and pin    0.8           0.8          15
+access
 extraction and                  not built     not built    60
 characterisation
 block place, route and stream   not built     not built    5
-signoff checks of cells         7.4           33.6         45
+signoff checks of cells         11.4          45.3         45
 benches at both corners         not built     not built    120
 faults                          not built     not built    30
 ==============================  ============  ===========  ===================
