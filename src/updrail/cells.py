@@ -74,6 +74,53 @@ def poly_bar(canvas, chain, net, pad):
     return gates[0]["x1"], gates[-1]["x2"]
 
 
+def supplies(canvas, frame, chains):
+    """Draw a DDPL gate's six chains and strap their VDD and VSS diffusions to the rails."""
+    p1, p2, p3, n1, n2, n3 = chains
+    top = frame.template.height
+    for chain in chains:
+        draw(canvas, chain, frame)
+    strap(canvas, p1, 1, frame, "up", to=top)
+    strap(canvas, p2, p2.region("VDD"), frame, "up", to=top)
+    strap(canvas, p3, 0, frame, "up", to=top)
+    strap(canvas, n1, 1, frame, "down", to=0.0)
+    strap(canvas, n3, 0, frame, "down", to=0.0)
+
+    # the long VSS diffusion between the precharge devices gets a strap near each gate
+    vss_region = n2.regions[1]
+    for x in (vss_region["x1"] + 0.25, vss_region["x2"] - 0.25):
+        n2.regions[1] = dict(vss_region, x1=x - 0.2, x2=x + 0.2)
+        strap(canvas, n2, 1, frame, "down", to=0.0)
+    n2.regions[1] = vss_region
+
+
+def output_rail(canvas, frame, p_inv, n_inv, node, out, p_net, node_region, n_pre, pre_region):
+    """Output inverter of one DDPL rail, its internal node down to the precharge drain and across to the inverter."""
+    link = frame.m1(4)
+    out_x = strap(canvas, n_inv, out, frame, "up", to=frame.p_bottom)
+    strap(canvas, p_inv, out, frame, "down", to=frame.n_top)
+    wire(canvas, out_x, p_inv.bottom, out_x, frame.m1(frame.top))
+    gx = p_inv.gate(node)["centre"]
+    gate_pad(canvas, gx, *frame.n_pad)
+    gate_pad(canvas, gx, *frame.p_pad)
+    wire(canvas, gx, frame.n_pad_y, gx, frame.p_pad_y)
+    node_x = strap(canvas, p_net, node_region, frame, "down", to=link - 0.08)
+    strap(canvas, n_pre, pre_region, frame, "up", to=link + 0.08)
+    wire(canvas, gx, link, node_x, link)
+    return out_x
+
+
+def clock(canvas, frame, p_net, n_pre):
+    """Poly bars over both headers and both precharge devices, joined in Metal1 at their middle."""
+    p_bar = poly_bar(canvas, p_net, "CLK", frame.p_pad)
+    poly_bar(canvas, n_pre, "CLK", frame.n_pad)
+    clk_x = round((p_bar[0] + p_bar[1]) / 2, 4)
+    gate_pad(canvas, clk_x, *frame.n_pad)
+    gate_pad(canvas, clk_x, *frame.p_pad)
+    wire(canvas, clk_x, frame.n_pad_y, clk_x, frame.p_pad_y)
+    return clk_x
+
+
 def far_end(chain, frame):
     return round(chain.bottom - ENDCAP, 4) if chain.kind == "n" else round(chain.top + ENDCAP, 4)
 
@@ -143,7 +190,6 @@ def ddpl_nand2_1(template):
     canvas = Canvas("ddpl_nand2_1")
     x0 = template.get("devices", "activ_clearance")
     width = 14 * template.site
-    top = template.height
 
     # PMOS: inverter of rail Y, pull-up and headers of both rails, inverter of rail Y_N
     p1 = Chain("p", x0, frame.p_bottom, 1.12, [("Y", 0.425, True), "X", ("VDD", 0.36, True)])
@@ -162,20 +208,7 @@ def ddpl_nand2_1(template):
                [("X", 0.425, True), "CLK", ("VSS", vss, True), "CLK", ("X_N", 0.425, True)])
     n3 = Chain("n", p3.x0, frame.n_top - 0.74, 0.74, [("VSS", 0.36, True), "X_N", ("Y_N", 0.425, True)])
 
-    for chain in (p1, p2, p3, n1, n2, n3):
-        draw(canvas, chain, frame)
-
-    # supplies
-    strap(canvas, p1, 1, frame, "up", to=top)
-    strap(canvas, p2, p2.region("VDD"), frame, "up", to=top)
-    strap(canvas, p3, 0, frame, "up", to=top)
-    strap(canvas, n1, 1, frame, "down", to=0.0)
-    strap(canvas, n3, 0, frame, "down", to=0.0)
-    vss_region = n2.regions[1]
-    for x in (vss_region["x1"] + 0.25, vss_region["x2"] - 0.25):
-        n2.regions[1] = dict(vss_region, x1=x - 0.2, x2=x + 0.2)
-        strap(canvas, n2, 1, frame, "down", to=0.0)
-    n2.regions[1] = vss_region
+    supplies(canvas, frame, (p1, p2, p3, n1, n2, n3))
 
     # header node of rail Y, joined above the PMOS
     h_track = frame.m1(frame.top)
@@ -183,38 +216,11 @@ def ddpl_nand2_1(template):
     h_right = strap(canvas, p2, 2, frame, "up", to=h_track + 0.08)
     wire(canvas, h_left, h_track, h_right, h_track)
 
-    # rail Y: output strap and internal node X
+    # both rails' output stages and the clock
+    y_x = output_rail(canvas, frame, p1, n1, "X", 0, p2, 1, n2, 0)
+    yn_x = output_rail(canvas, frame, p3, n3, "X_N", 1, p2, len(p2.regions) - 1, n2, 2)
+    clk_x = clock(canvas, frame, p2, n2)
     link = frame.m1(4)
-    y_x = strap(canvas, n1, 0, frame, "up", to=frame.p_bottom)
-    strap(canvas, p1, 0, frame, "down", to=frame.n_top)
-    wire(canvas, y_x, p1.bottom, y_x, frame.m1(frame.top))
-    xg = p1.gate("X")["centre"]
-    gate_pad(canvas, xg, *frame.n_pad)
-    gate_pad(canvas, xg, *frame.p_pad)
-    wire(canvas, xg, frame.n_pad_y, xg, frame.p_pad_y)
-    x_x = strap(canvas, p2, 1, frame, "down", to=link - 0.08)
-    strap(canvas, n2, 0, frame, "up", to=link + 0.08)
-    wire(canvas, xg, link, x_x, link)
-
-    # rail Y_N: output strap and internal node X_N
-    yn_x = strap(canvas, n3, 1, frame, "up", to=frame.p_bottom)
-    strap(canvas, p3, 1, frame, "down", to=frame.n_top)
-    wire(canvas, yn_x, p3.bottom, yn_x, frame.m1(frame.top))
-    xng = p3.gate("X_N")["centre"]
-    gate_pad(canvas, xng, *frame.n_pad)
-    gate_pad(canvas, xng, *frame.p_pad)
-    wire(canvas, xng, frame.n_pad_y, xng, frame.p_pad_y)
-    xn_x = strap(canvas, p2, len(p2.regions) - 1, frame, "down", to=link - 0.08)
-    strap(canvas, n2, 2, frame, "up", to=link + 0.08)
-    wire(canvas, xn_x, link, xng, link)
-
-    # clock: poly bars over both precharge devices and both headers
-    p_bar = poly_bar(canvas, p2, "CLK", frame.p_pad)
-    poly_bar(canvas, n2, "CLK", frame.n_pad)
-    clk_x = round((p_bar[0] + p_bar[1]) / 2, 4)
-    gate_pad(canvas, clk_x, *frame.n_pad)
-    gate_pad(canvas, clk_x, *frame.p_pad)
-    wire(canvas, clk_x, frame.n_pad_y, clk_x, frame.p_pad_y)
 
     # inputs: pads under the pull-up gates, landings on the upper channel track
     pin_y = frame.m1(5)
@@ -247,7 +253,6 @@ def ddpl_xor2_1(template):
     canvas = Canvas("ddpl_xor2_1")
     x0 = template.get("devices", "activ_clearance")
     width = 19 * template.site
-    top = template.height
 
     # Via1 landings on the pull-up gate pads need a little more room above the pad row
     frame.p_up_low = round(frame.p_up_low + VIA1 / 2 + V1_ENDCAP - CONT / 2 - M1_ENDCAP, 4)
@@ -269,20 +274,7 @@ def ddpl_xor2_1(template):
                [("X", 0.425, True), "CLK", ("VSS", vss, True), "CLK", ("X_N", 0.425, True)])
     n3 = Chain("n", p3.x0, frame.n_top - 0.74, 0.74, [("VSS", 0.36, True), "X_N", ("Y_N", 0.425, True)])
 
-    for chain in (p1, p2, p3, n1, n2, n3):
-        draw(canvas, chain, frame)
-
-    # supplies
-    strap(canvas, p1, 1, frame, "up", to=top)
-    strap(canvas, p2, 5, frame, "up", to=top)
-    strap(canvas, p3, 0, frame, "up", to=top)
-    strap(canvas, n1, 1, frame, "down", to=0.0)
-    strap(canvas, n3, 0, frame, "down", to=0.0)
-    vss_region = n2.regions[1]
-    for x in (vss_region["x1"] + 0.25, vss_region["x2"] - 0.25):
-        n2.regions[1] = dict(vss_region, x1=x - 0.2, x2=x + 0.2)
-        strap(canvas, n2, 1, frame, "down", to=0.0)
-    n2.regions[1] = vss_region
+    supplies(canvas, frame, (p1, p2, p3, n1, n2, n3))
 
     # header nodes, joined above the PMOS
     h_track = frame.m1(frame.top)
@@ -291,41 +283,13 @@ def ddpl_xor2_1(template):
         x2 = strap(canvas, p2, right, frame, "up", to=h_track + 0.08)
         wire(canvas, x1, h_track, x2, h_track)
 
-    # rail Y: output strap, and X down to its precharge drain and along the lower channel track
-    link = frame.m1(4)
-    y_x = strap(canvas, n1, 0, frame, "up", to=frame.p_bottom)
-    strap(canvas, p1, 0, frame, "down", to=frame.n_top)
-    wire(canvas, y_x, p1.bottom, y_x, frame.m1(frame.top))
-    xg = p1.gate("X")["centre"]
-    gate_pad(canvas, xg, *frame.n_pad)
-    gate_pad(canvas, xg, *frame.p_pad)
-    wire(canvas, xg, frame.n_pad_y, xg, frame.p_pad_y)
-    x_x = strap(canvas, p2, 2, frame, "down", to=link - 0.08)
-    strap(canvas, n2, 0, frame, "up", to=link + 0.08)
-    wire(canvas, xg, link, x_x, link)
+    # both rails' output stages and the clock
+    y_x = output_rail(canvas, frame, p1, n1, "X", 0, p2, 2, n2, 0)
+    yn_x = output_rail(canvas, frame, p3, n3, "X_N", 1, p2, 8, n2, 2)
+    clk_x = clock(canvas, frame, p2, n2)
     landing(canvas, "Y", frame.m2(1), frame.m1(frame.top), extend_to=y_x)
-
-    # rail Y_N: the same, mirrored
-    yn_x = strap(canvas, n3, 1, frame, "up", to=frame.p_bottom)
-    strap(canvas, p3, 1, frame, "down", to=frame.n_top)
-    wire(canvas, yn_x, p3.bottom, yn_x, frame.m1(frame.top))
-    xng = p3.gate("X_N")["centre"]
-    gate_pad(canvas, xng, *frame.n_pad)
-    gate_pad(canvas, xng, *frame.p_pad)
-    wire(canvas, xng, frame.n_pad_y, xng, frame.p_pad_y)
-    xn_x = strap(canvas, p2, 8, frame, "down", to=link - 0.08)
-    strap(canvas, n2, 2, frame, "up", to=link + 0.08)
-    wire(canvas, xn_x, link, xng, link)
     landing(canvas, "Y_N", frame.m2(17), frame.m1(frame.top), extend_to=yn_x)
-
-    # clock: poly bars over both headers and both precharge devices
-    p_bar = poly_bar(canvas, p2, "CLK", frame.p_pad)
-    poly_bar(canvas, n2, "CLK", frame.n_pad)
-    clk_x = round((p_bar[0] + p_bar[1]) / 2, 4)
-    gate_pad(canvas, clk_x, *frame.n_pad)
-    gate_pad(canvas, clk_x, *frame.p_pad)
-    wire(canvas, clk_x, frame.n_pad_y, clk_x, frame.p_pad_y)
-    landing(canvas, "CLK", frame.m2(9), link, extend_to=clk_x)
+    landing(canvas, "CLK", frame.m2(9), frame.m1(4), extend_to=clk_x)
 
     # inputs: a Via1 on every pull-up gate pad, each net joined by one Metal2 bar
     for gate in p2.gates:
