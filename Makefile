@@ -7,7 +7,7 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 STAGE   = /usr/bin/time -f "stage $(1): %e s wall, %U s user, %S s system"
 
-.PHONY: all views gds lef access row-study lclayout lclayout-0.29 unit test signoff pending commit-views clean
+.PHONY: all views gds lef access row-study delta-study lclayout lclayout-0.29 unit test signoff pending commit-views clean
 
 all: views
 
@@ -44,6 +44,11 @@ row-study: $(VENV)/ready
 	    (cd $$candidate && signoff run signoff/row.toml --only drc,abutment,lvs,lef > signoff.txt 2>&1); \
 	done
 	$(PY) -m updrail.study_row summarise
+
+# the converter's delta against its stage count, and the slow corner's t_crit from the extracted gates
+delta-study: views
+	signoff extract signoff/updrail.toml ddpl_nand2_1 ddpl_xor2_1
+	$(PY) -m updrail.study_delta
 
 lclayout: $(VENV)/ready
 	$(PY) -m updrail.lctry inv_2 ddpl_nand2_1 ddpl_xor2_1

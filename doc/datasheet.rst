@@ -10,7 +10,7 @@ row template of the updrail row template specification. Every cell is drawn by
 the project's klayout.db drawer and finished by its ring pass, which adds the
 rails, both guard rings, NWell, pSD, the boundary and the rail labels. Each
 cell passes signoff's drc, abutment, lvs, pex, lef and original checks in the
-run named in section 5.
+run named in section 6.
 
 The cells' sizes are given below beside the kit's cells of the same function.
 The kit's cells sit on its 3.78 um rows without guard rings.
@@ -50,7 +50,7 @@ tap_1           drawer     a cell with no device, made by the ring pass alone
 The lclayout trial runs lclayout 0.0.18 with the project's technology file
 ``src/updrail/lctech.py``, judges its layout and then applies the ring pass.
 Its verdicts are written to ``build/lclayout/report.txt``. The runs below were
-made on the 5.04 um row, on the same day as the run of section 5.
+made on the 5.04 um row, on the same day as the run of section 6.
 
 * ``make lclayout-0.29`` runs the trial with klayout 0.29.12 in a separate
   environment. lclayout placed and routed inv_2 in 3.5 s and ddpl_nand2_1 in
@@ -165,7 +165,53 @@ Y       0.72         4.41
 Y_N     8.40         4.41
 ======  ===========  ===========
 
-5. Continuous integration time
+5. cmos2ddpl_1 (schematic)
+==========================
+
+The converter is not drawn yet. Its schematic is complete and is simulated by
+the delta study below. An input stage of two inverters makes A_B (!A) and A_T
+(A). A delay line makes CLK_D from CLK. Each rail has a driver of the same
+structure, an AND-OR-invert stage with a PMOS header gated by CLK, an NMOS
+precharge device gated by CLK and an output inverter sized like the DDPL
+gates'. Its internal node X = !(CLK | (A_B & CLK_D)) drives
+Y = CLK | (!A & CLK_D), and X_N drives Y_N = CLK | (A & CLK_D) from A_T.
+
+The delay line is a chain of identical stages, each two inverters of two
+stacked minimum-length devices (sg13_lv_pmos 0.5 um, sg13_lv_nmos 0.3 um, both
+0.13 um long). The stage is written once in ``cells/cmos2ddpl_stage.spice``,
+the rest of the converter in ``cells/cmos2ddpl_1.core.spice``, and
+``python3 -m updrail.delayline`` writes the converter's schematic from the
+stage count in ``cells/cmos2ddpl_1.toml``.
+
+The delta study (``make delta-study``, report ``doc/delta.txt``) simulates the
+converter's schematic with 5 fF on each rail for 2 to 10 stages at tt 1.20 V
+and ss 1.08 V, each at -40, 25 and 125 C. It estimates t_crit at ss from a
+chain of the extracted ddpl_xor2_1 and four extracted ddpl_nand2_1 with 2 fF
+of wire on each rail, the deepest path of the demonstrator block. The figures
+below come from its run on the same day as the run of section 6.
+
+===========================  ============  ============
+figure                       -40 C         125 C
+===========================  ============  ============
+t_crit estimate at ss        985 ps        944 ps
+delta at ss, 4 stages        1083 ps       1106 ps
+delta at ss, 5 stages        1340 ps       1371 ps
+margin at ss, 5 stages       26.5 %        31.1 %
+===========================  ============  ============
+
+The least stage count whose margin is at least 20 % of delta at ss at both
+temperatures is 5, and the converter's schematic uses it. The choice rests on
+the schematic and is revisited with the extracted converter and with the
+block's own t_crit. One stage adds 256 to 265 ps to delta at ss, which is more
+than the 10 % of t_crit (94 to 98 ps) that one step may change, so the stage
+must become finer. The miss is listed on the pending list.
+
+The study checks one figure against a second simulation. One stage measured
+on its own at tt, 1.20 V and 25 C, driving a second stage, takes 165 ps. Five
+stages give 825 ps, against a delta of 856 ps from the study, a ratio of 1.04.
+The difference is the converter's own driver delay.
+
+6. Continuous integration time
 ==============================
 
 The CPU time of each stage is kept against the budget in CPU-minutes. The

@@ -73,8 +73,12 @@ below is the run of ``make test`` that ``.ci/run`` makes.
      - high
      - Stacked minimum-length stages, and the margin required at both
        temperatures.
-     - Not built. The block_margin rows at -40 C and 125 C will cover it
-       (pending).
+     - The delay line of the converter's schematic is built of stacked
+       minimum-length stages. In ``python3 -m updrail.study_delta`` on the
+       schematic, delta with 5 stages at ss moves from 1340 ps at -40 C to
+       1371 ps at 125 C, while t_crit of the extracted gates moves from 985 ps
+       to 944 ps, so the margin holds at both temperatures. The layout and
+       the block_margin rows at -40 C and 125 C are not built (pending).
    * - DR-8
      - Level checks see neither the flip-flop's state nor the converter's
        input window.
@@ -107,8 +111,9 @@ below is the run of ``make test`` that ``.ci/run`` makes.
        island, at least every 24 sites.
      - ``tests/test_ring.py`` checks the columns' reach for 24 to 97 sites,
        and ``tests/test_template.py`` refuses a template with columns 25
-       sites apart. No drawn cell is wider than 24 sites yet, so the kit's
-       drc on such a cell waits for ddpl_fa_1 and ddpl_dff_1 (pending).
+       sites apart. No drawn cell is wider than 24 sites yet. The kit's drc
+       on such a cell waits for the layout of cmos2ddpl_1, ddpl_fa_1 and
+       ddpl_dff_1 (pending).
    * - DR-12
      - A keeper adds a data-dependent energy term and slows the late rail.
      - high
@@ -127,8 +132,11 @@ below is the run of ``make test`` that ``.ci/run`` makes.
      - Delay-line steps up to 1.57 ns cannot place delta just below t_crit.
      - medium
      - One step moves delta by at most 10 % of t_crit.
-     - Not built. The datasheet's table of delta against setting and the
-       ``delta_below_tcrit`` fault will cover it (pending).
+     - Missed so far. ``python3 -m updrail.study_delta`` writes delta against
+       the stage count on the converter's schematic. One stage adds 256 to
+       265 ps at ss, against 10 % of t_crit (94 to 98 ps), so the stage must
+       become finer. The study on extracted netlists and the
+       ``delta_below_tcrit`` fault are not built (pending).
    * - DR-15
      - ngspice starts a symmetric SR latch at its metastable point.
      - medium
@@ -186,7 +194,7 @@ stands on ``signoff/pending`` as ``plan:review:DR-n``.
        both figures. The rows stand on pending until it exists.
    * - DR-19
      - A load on QC makes the flip-flop's 0-to-1 transition draw about
-       5.8 fJ more, so its energy depends on what the user connects.
+       5.8 fJ more, so its energy depends on the load connected to QC.
      - high
      - QC is a verification pin with a small max_capacitance, the block flow
        fails when QC is connected, and energy_dff is measured with QC at

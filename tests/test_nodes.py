@@ -64,3 +64,15 @@ def test_pair_rail_without_node_fails(tmp_path):
 def test_missing_subcircuit_fails(tmp_path):
     with pytest.raises(nodes.NodeError, match="no subcircuit nokit_nand2"):
         nodes.load(write(tmp_path, LIST.read_text().replace('cell = "ddpl_nand2_1"', 'cell = "nokit_nand2"')), SCHEMATIC)
+
+
+def test_converter_list_matches_schematic():
+    listed = nodes.load(ROOT / "cells" / "cmos2ddpl_1.nodes.toml", ROOT / "cells" / "cmos2ddpl_1.spice")
+    assert listed["nodes"] == {"X": "Y", "Y": "Y", "X_N": "Y_N", "Y_N": "Y_N", "CLK_D": "CLK"}
+    assert listed["pairs"] == [("Y", "Y_N")]
+
+
+def test_converter_list_naming_a_missing_net_fails(tmp_path):
+    text = (ROOT / "cells" / "cmos2ddpl_1.nodes.toml").read_text().replace('name = "CLK_D"', 'name = "CLK_E"')
+    with pytest.raises(nodes.NodeError, match="CLK_E is not a net"):
+        nodes.load(write(tmp_path, text), ROOT / "cells" / "cmos2ddpl_1.spice")

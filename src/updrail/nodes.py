@@ -6,7 +6,7 @@ import re
 import tomllib
 from pathlib import Path
 
-KINDS = {"precharged", "latch"}
+KINDS = {"precharged", "latch", "delay"}
 
 
 class NodeError(ValueError):
