@@ -92,6 +92,17 @@ def figure_names():
     return names
 
 
+def number(name, text, where=""):
+    """A measured value as a finite float, or a StudyError naming it."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise StudyError(f"{where}{name} has no number: {text!r}") from None
+    if not math.isfinite(value):
+        raise StudyError(f"{where}{name} is not finite: {text!r}")
+    return value
+
+
 def parse(text):
     wanted = set(figure_names())
     figures = {}
@@ -113,12 +124,7 @@ def parse(text):
         name, text_value = m.groups()
         if case is None:
             raise StudyError(f"{name} is printed before any case")
-        try:
-            value = float(text_value)
-        except ValueError:
-            raise StudyError(f"{case}: {name} has no number: {text_value!r}") from None
-        if not math.isfinite(value):
-            raise StudyError(f"{case}: {name} is not finite: {text_value!r}")
+        value = number(name, text_value, f"{case}: ")
         if name in figures[case]:
             raise StudyError(f"{case}: {name} is printed twice")
         figures[case][name] = value

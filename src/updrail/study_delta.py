@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import math
 import os
 import re
 import resource
@@ -15,6 +14,7 @@ from pathlib import Path
 
 from . import delayline, template
 from .study_coupling import FIGURE, StudyError, check_log, kit_models, spiceinit
+from .study_coupling import number as measured
 
 ROOT      = template.ROOT
 CELLS     = ROOT / "cells"
@@ -150,12 +150,7 @@ def parse(text, names):
         if not m or m.group(1) not in names:
             continue
         name, value_text = m.groups()
-        try:
-            value = float(value_text)
-        except ValueError:
-            raise StudyError(f"{name} has no number: {value_text!r}") from None
-        if not math.isfinite(value):
-            raise StudyError(f"{name} is not finite: {value_text!r}")
+        value = measured(name, value_text)
         if name in figures:
             raise StudyError(f"{name} is printed twice")
         figures[name] = value
