@@ -13,8 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import delayline, template
-from .study_coupling import FIGURE, StudyError, check_log, kit_models, spiceinit
-from .study_coupling import number as measured
+from .study_coupling import FIGURE, StudyError, check_log, kit_models, number, spiceinit
 
 ROOT      = template.ROOT
 CELLS     = ROOT / "cells"
@@ -101,7 +100,7 @@ def gate_netlists(extracted=EXTRACTED, cells=CELLS):
 # Decks
 # ---------------------------------------------------------------------------
 
-def number(value):
+def spice_value(value):
     return f"{value:.6g}"
 
 
@@ -110,8 +109,8 @@ def configure(text, corner, temp, params, includes):
     blank = r"[ \t]"
     rules = [(rf"^(\.lib{blank}+cornerMOSlv\.lib{blank}+)mos_\w+{blank}*$", f"mos_{corner}",
               ".lib cornerMOSlv.lib"),
-             (rf"^(\.temp{blank}+)\S+{blank}*$", number(temp), ".temp")]
-    rules += [(rf"^(\.param{blank}+{name}{blank}*={blank}*)\S+{blank}*$", number(value), f".param {name}")
+             (rf"^(\.temp{blank}+)\S+{blank}*$", spice_value(temp), ".temp")]
+    rules += [(rf"^(\.param{blank}+{name}{blank}*={blank}*)\S+{blank}*$", spice_value(value), f".param {name}")
               for name, value in params.items()]
     rules += [(rf"^(\.include{blank}+){re.escape(name)}{blank}*$", f'"{Path(path).resolve()}"',
                f".include {name}") for name, path in includes.items()]
@@ -150,7 +149,7 @@ def parse(text, names):
         if not m or m.group(1) not in names:
             continue
         name, value_text = m.groups()
-        value = measured(name, value_text)
+        value = number(name, value_text)
         if name in figures:
             raise StudyError(f"{name} is printed twice")
         figures[name] = value
