@@ -45,7 +45,7 @@ row-study: $(VENV)/ready
 	done
 	$(PY) -m updrail.study_row summarise
 
-# the converter's delta against its stage count, and the slow corner's t_crit from the extracted gates
+# the converter's delta against its stage count, extracted for each count, and the slow corner's t_crit from the extracted gates
 delta-study: views
 	signoff extract signoff/updrail.toml ddpl_nand2_1 ddpl_xor2_1
 	$(PY) -m updrail.study_delta

@@ -5,8 +5,8 @@ updrail datasheet
 1. Cells
 ========
 
-The first release holds two DDPL gates and two plain cells on the 5.04 um
-row template of the updrail row template specification. Every cell is drawn by
+The first release holds two DDPL gates, the CMOS-to-DDPL converter and two
+plain cells on the 5.04 um row template of the updrail row template specification. Every cell is drawn by
 the project's klayout.db drawer and finished by its ring pass, which adds the
 rails, both guard rings, NWell, pSD, the boundary and the rail labels. Each
 cell passes signoff's drc, abutment, lvs, pex, lef and original checks in the
@@ -18,6 +18,7 @@ The kit's cells sit on its 3.78 um rows without guard rings.
 ==============  ==========  ===========  ==========  ===================  ============
 cell            width (um)  height (um)  area (um2)  kit cell             area (um2)
 ==============  ==========  ===========  ==========  ===================  ============
+cmos2ddpl_1     26.40       5.04         133.06      none
 ddpl_nand2_1    6.72        5.04         33.87       sg13g2_nand2_1       7.26
                                                      and sg13g2_and2_1    and 9.07
 ddpl_xor2_1     9.12        5.04         45.96       sg13g2_xor2_1        14.52
@@ -30,7 +31,7 @@ The areas are the figures ``CELL.area_um2`` of signoff's lvs check, and the
 kit's areas are the sizes in its standard-cell LEF. A DDPL gate carries both
 rails of its output, so it is set beside the kit's two cells of the two
 functions together. ddpl_nand2_1 takes 2.1 times, ddpl_xor2_1 1.6 times and
-inv_2 1.7 times the kit's area.
+inv_2 1.7 times the kit's area. The kit has no cell like cmos2ddpl_1.
 
 2. Generators
 =============
@@ -40,6 +41,9 @@ The table below records which generator made each cell and why.
 ==============  =========  ====================================================
 cell            generator  reason
 ==============  =========  ====================================================
+cmos2ddpl_1     drawer     not tried with lclayout, which placed no
+                           ddpl_xor2_1 of 16 devices, and the 52-device
+                           drawing takes the stage count as a parameter
 ddpl_nand2_1    drawer     lclayout's cell was refused by the ring pass
 ddpl_xor2_1     drawer     lclayout found no placement that met its
                            constraints and wrote no layout
@@ -165,51 +169,110 @@ Y       0.72         4.41
 Y_N     8.40         4.41
 ======  ===========  ===========
 
-5. cmos2ddpl_1 (schematic)
-==========================
+5. cmos2ddpl_1
+==============
 
-The converter is not drawn yet. Its schematic is complete and is simulated by
-the delta study below. An input stage of two inverters makes A_B (!A) and A_T
-(A). A delay line makes CLK_D from CLK. Each rail has a driver of the same
-structure, an AND-OR-invert stage with a PMOS header gated by CLK, an NMOS
-precharge device gated by CLK and an output inverter sized like the DDPL
-gates'. Its internal node X = !(CLK | (A_B & CLK_D)) drives
-Y = CLK | (!A & CLK_D), and X_N drives Y_N = CLK | (A & CLK_D) from A_T.
+cmos2ddpl_1 turns a CMOS signal A into a DDPL rail pair. While CLK is high
+both rails are precharged high. After CLK falls, the rail that carries the
+value of A falls at once and the other one falls a time delta later, when the
+delayed clock CLK_D falls. Its ports are listed below.
+
+======  =========  ==================================================
+port    direction  function
+======  =========  ==================================================
+A       input      CMOS data, held steady while CLK is low
+CLK     input      clock, high for precharge
+Y       output     CLK | (!A & CLK_D), falls early when A is 1
+Y_N     output     CLK | (A & CLK_D), falls early when A is 0
+VDD     supply     1.20 V
+VSS     supply     ground
+======  =========  ==================================================
+
+An input stage of two inverters makes A_B (!A) and A_T (A). A delay line
+makes CLK_D from CLK. Each rail has a driver of the same structure, an
+AND-OR-invert stage with a PMOS header gated by CLK, an NMOS precharge device
+gated by CLK and an output inverter sized like the DDPL gates'. Its internal
+node X = !(CLK | (A_B & CLK_D)) drives Y, and X_N drives Y_N from A_T.
 
 The delay line is a chain of identical stages, each two inverters of two
 stacked minimum-length devices (sg13_lv_pmos 0.5 um, sg13_lv_nmos 0.3 um, both
-0.13 um long). The stage is written once in ``cells/cmos2ddpl_stage.spice``,
-the rest of the converter in ``cells/cmos2ddpl_1.core.spice``, and
-``python3 -m updrail.delayline`` writes the converter's schematic from the
-stage count in ``cells/cmos2ddpl_1.toml``.
+0.13 um long). The stage is written once in ``cells/cmos2ddpl_stage.spice``
+and the rest of the converter in ``cells/cmos2ddpl_1.core.spice``. The stage
+count in ``cells/cmos2ddpl_1.toml`` is read both by
+``python3 -m updrail.delayline``, which writes the converter's schematic, and
+by the drawer, so the schematic and the layout follow one parameter and
+neither is derived from the other.
 
-The delta study (``make delta-study``, report ``doc/delta.txt``) simulates the
-converter's schematic with 5 fF on each rail for 2 to 10 stages at tt 1.20 V
-and ss 1.08 V, each at -40, 25 and 125 C. It estimates t_crit at ss from a
-chain of the extracted ddpl_xor2_1 and four extracted ddpl_nand2_1 with 2 fF
-of wire on each rail, the deepest path of the demonstrator block. The figures
-below come from its run on the same day as the run of section 6.
+5.1 Layout
+----------
+
+The drawer places, from left to right, the output inverter of Y, the driver
+of Y, the input stage, the mirrored driver of Y_N, the output inverter of Y_N
+and the inverters of the delay line. With 4 stages the cell is 55 sites
+(26.40 um) wide, so the ring pass puts inner tap columns at sites 12 and 36.
+No Metal1 other than a column's own islands lies within 0.33 um of a column
+between the device bands, and every link in the channel that crosses a column
+is carried over it in Metal2. The nets that run along the cell are carried in
+Metal2 as listed below.
+
+=======  =======================  ============================================
+net      Metal2 height            reaches
+=======  =======================  ============================================
+CLK      3.99 um, over the PMOS   both drivers' header and precharge gates and
+                                  the first delay inverter
+CLK_D    0.63 um, over the NMOS   the last delay inverter and both drivers'
+                                  delayed-clock gates
+X, X_N   2.31 um, in the channel  the NMOS and PMOS drains of each driver,
+                                  across its data gate
+A_B      2.96 um, at the pad row  the input stage's second inverter
+=======  =======================  ============================================
+
+The pins A and CLK are landings on the upper channel track (2.31 um), and Y
+and Y_N on the top track (4.41 um). The Metal2 column of A lies between the
+CLK bar above and the CLK_D bar below, so a router reaches A through a stacked
+via from Metal3. The columns of CLK, Y and Y_N are open upwards.
+
+The cell passes signoff's drc, abutment, lvs, pex, lef, original and rebuilt
+checks in the run named in section 6. ``tests/test_converter.py`` checks the
+channel's clearance of the inner columns for 2, 5 and 10 stages.
+
+5.2 Delta and the stage count
+-----------------------------
+
+The delta study (``make delta-study``, report ``doc/delta.txt``) draws the
+converter for 2 to 10 stages, extracts each drawing with ``signoff extract``
+and simulates the extracted netlist with 5 fF on each rail at tt 1.20 V and
+ss 1.08 V, each at -40, 25 and 125 C. It estimates t_crit at ss from a chain
+of the extracted ddpl_xor2_1 and four extracted ddpl_nand2_1 with 2 fF of wire
+on each rail, the deepest path of the demonstrator block. The figures below
+come from its run on the final commit of this release, on the same day as the
+run of section 6.
 
 ===========================  ============  ============
 figure                       -40 C         125 C
 ===========================  ============  ============
 t_crit estimate at ss        985 ps        944 ps
-delta at ss, 4 stages        1083 ps       1106 ps
-delta at ss, 5 stages        1340 ps       1371 ps
-margin at ss, 5 stages       26.5 %        31.1 %
+delta at ss, 3 stages        991 ps        986 ps
+delta at ss, 4 stages        1284 ps       1281 ps
+margin at ss, 3 stages       0.6 %         4.3 %
+margin at ss, 4 stages       23.3 %        26.3 %
 ===========================  ============  ============
 
 The least stage count whose margin is at least 20 % of delta at ss at both
-temperatures is 5, and the converter's schematic uses it. The choice rests on
-the schematic and is revisited with the extracted converter and with the
-block's own t_crit. One stage adds 256 to 265 ps to delta at ss, which is more
-than the 10 % of t_crit (94 to 98 ps) that one step may change, so the stage
-must become finer. The miss is listed on the pending list.
+temperatures is 4, and the parameter file holds it. A unit test compares the
+parameter file with the report's choice. The estimate is revisited when the
+demonstrator block measures its own t_crit.
 
-The study checks one figure against a second simulation. One stage measured
-on its own at tt, 1.20 V and 25 C, driving a second stage, takes 165 ps. Five
-stages give 825 ps, against a delta of 856 ps from the study, a ratio of 1.04.
-The difference is the converter's own driver delay.
+One stage adds 294 to 305 ps to delta at ss, more than the 10 % of t_crit
+(94 to 98 ps) that one step may change. The stacked stage is about three times
+too coarse, and the miss is listed on the pending list. On the schematic the
+same stage added 256 to 265 ps, so the drawn wiring adds about 15 %.
+
+The study checks one figure against a second simulation. One stage of the
+schematic, measured on its own at tt, 1.20 V and 25 C while driving a second
+stage, takes 165 ps. Four stages give 660 ps, against a delta of 777 ps from
+the extracted converter, a ratio of 1.18. The difference is the drivers' own
+delay and the drawn wiring of the delay line.
 
 6. Continuous integration time
 ==============================

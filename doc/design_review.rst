@@ -73,12 +73,13 @@ below is the run of ``make test`` that ``.ci/run`` makes.
      - high
      - Stacked minimum-length stages, and the margin required at both
        temperatures.
-     - The delay line of the converter's schematic is built of stacked
-       minimum-length stages. In ``python3 -m updrail.study_delta`` on the
-       schematic, delta with 5 stages at ss moves from 1340 ps at -40 C to
-       1371 ps at 125 C, while t_crit of the extracted gates moves from 985 ps
-       to 944 ps, so the margin holds at both temperatures. The layout and
-       the block_margin rows at -40 C and 125 C are not built (pending).
+     - The converter's delay line is built of stacked minimum-length stages
+       in its schematic and its layout, which pass signoff's lvs in make
+       test. In ``make delta-study`` on the extracted converter, delta with
+       4 stages at ss is 1284 ps at -40 C and 1281 ps at 125 C, while t_crit
+       of the extracted gates is 985 ps and 944 ps, so the margin (23.3 % and
+       26.3 %) holds at both temperatures. The block_margin rows at -40 C and
+       125 C wait for the demonstrator block (pending).
    * - DR-8
      - Level checks see neither the flip-flop's state nor the converter's
        input window.
@@ -100,7 +101,7 @@ below is the run of ``make test`` that ``.ci/run`` makes.
      - The ring pass draws pSD per cell, a strip over each ptap segment and a
        cut around each ntap segment. Device Activ stays 0.36 um and gates
        0.48 um from the cell side.
-     - The kit's drc passes on the four drawn cells and on every abutted pair in
+     - The kit's drc passes on the five drawn cells and on every abutted pair in
        make test. ``tests/test_ring.py`` refuses a device just inside either
        clearance. GR.1 is not built (pending).
    * - DR-11
@@ -111,9 +112,11 @@ below is the run of ``make test`` that ``.ci/run`` makes.
        island, at least every 24 sites.
      - ``tests/test_ring.py`` checks the columns' reach for 24 to 97 sites,
        and ``tests/test_template.py`` refuses a template with columns 25
-       sites apart. No drawn cell is wider than 24 sites yet. The kit's drc
-       on such a cell waits for the layout of cmos2ddpl_1, ddpl_fa_1 and
-       ddpl_dff_1 (pending).
+       sites apart. cmos2ddpl_1, 55 sites wide with columns at sites 12 and
+       36, passes the kit's drc (LU.d and LU.d1 included) in make test, and
+       ``tests/test_converter.py`` checks that its channel Metal1 keeps clear
+       of every column for 2, 5 and 10 stages. The drc on ddpl_fa_1,
+       ddpl_dff_1 and the routed block waits for those parts (pending).
    * - DR-12
      - A keeper adds a data-dependent energy term and slows the late rail.
      - high
@@ -132,10 +135,10 @@ below is the run of ``make test`` that ``.ci/run`` makes.
      - Delay-line steps up to 1.57 ns cannot place delta just below t_crit.
      - medium
      - One step moves delta by at most 10 % of t_crit.
-     - Missed so far. ``python3 -m updrail.study_delta`` writes delta against
-       the stage count on the converter's schematic. One stage adds 256 to
-       265 ps at ss, against 10 % of t_crit (94 to 98 ps), so the stage must
-       become finer. The study on extracted netlists and the
+     - Missed. ``make delta-study`` writes delta against the stage count
+       on the extracted converter. One stacked stage adds 294 to 305 ps at
+       ss, against 10 % of t_crit (94 to 98 ps), so every step of 2 to 10
+       stages misses. A stage about three times finer and the
        ``delta_below_tcrit`` fault are not built (pending).
    * - DR-15
      - ngspice starts a symmetric SR latch at its metastable point.

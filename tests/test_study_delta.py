@@ -3,11 +3,13 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import re
 import shutil
 from pathlib import Path
 
 import pytest
 
+from updrail import delayline
 from updrail import study_delta as sd
 from updrail.study_delta import StudyError
 
@@ -149,6 +151,43 @@ def test_gate_netlists_prefer_extracted_only_when_both_exist(tmp_path):
     kind, paths = sd.gate_netlists(tmp_path / "extracted")
     assert kind == "extracted"
     assert paths["ddpl_xor2_1"] == tmp_path / "extracted" / "ddpl_xor2_1.spice"
+
+
+def fake_signoff(tmp_path, monkeypatch, code):
+    script = tmp_path / "fake_signoff"
+    shutil.copyfile(CASES / "fake_signoff", script)
+    script.chmod(0o755)
+    monkeypatch.setenv("FAKE_SIGNOFF_CODE", str(code))
+    return str(script)
+
+
+def test_extracted_source_fails_without_signoff(tmp_path):
+    with pytest.raises(StudyError, match="nosignoff is not on PATH"):
+        sd.extracted(tmp_path, signoff="nosignoff")(2)
+
+
+def test_extracted_source_fails_when_signoff_fails(tmp_path, monkeypatch):
+    with pytest.raises(StudyError, match="signoff extract exited with 1"):
+        sd.extracted(tmp_path, signoff=fake_signoff(tmp_path, monkeypatch, 1))(2)
+
+
+def test_extracted_source_fails_when_no_netlist_is_written(tmp_path, monkeypatch):
+    with pytest.raises(StudyError, match="wrote no cmos2ddpl_1.spice"):
+        sd.extracted(tmp_path, signoff=fake_signoff(tmp_path, monkeypatch, 0))(2)
+
+
+def test_extracted_source_refuses_a_bad_stage_count(tmp_path):
+    with pytest.raises(StudyError, match="0 stages"):
+        sd.extracted(tmp_path, signoff="nosignoff")(0)
+
+
+def test_extracted_source_extracts_two_stages(tmp_path):
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    path = sd.converter(sd.extracted(tmp_path), 2)
+    text = path.read_text()
+    assert ".subckt cmos2ddpl_1 A CLK Y Y_N VDD VSS" in text
+    devices = [line for line in text.splitlines() if line.startswith("X")]
+    assert len(devices) == 20 + 8 * 2
 
 
 def test_schematic_source_writes_the_delay_line(tmp_path):
@@ -385,3 +424,11 @@ def test_simulation_two_stages_typical(tmp_path):
     skew = sd.delta(sd.simulate(deck, tmp_path / "run", sd.DELTA_FIGURES, init))
     for value in (1, 0):
         assert 200 * PS < skew[value] < 600 * PS, f"A = {value}: {skew[value] / PS:.0f} ps"
+
+
+def test_parameter_file_holds_the_reported_choice():
+    text = sd.REPORT.read_text()
+    assert "signoff extract" in text, "the committed delta report is not the extracted study"
+    chosen = re.search(r"^The chosen stage count is (\d+)\.$", text, re.M)
+    assert chosen, "the delta report states no chosen stage count"
+    assert int(chosen.group(1)) == delayline.stage_count()

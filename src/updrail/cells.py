@@ -314,3 +314,12 @@ def ddpl_xor2_1(template):
 
 
 DRAWERS = {"tap_1": tap_1, "inv_2": inv_2, "ddpl_nand2_1": ddpl_nand2_1, "ddpl_xor2_1": ddpl_xor2_1}
+
+
+def _converter(template):
+    # converter.py builds on this module's helpers, so it is imported late
+    from .converter import cmos2ddpl_1
+    return cmos2ddpl_1(template)
+
+
+DRAWERS["cmos2ddpl_1"] = _converter
