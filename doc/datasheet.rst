@@ -245,8 +245,8 @@ and simulates the extracted netlist with 5 fF on each rail at tt 1.20 V and
 ss 1.08 V, each at -40, 25 and 125 C. It estimates t_crit at ss from a chain
 of the extracted ddpl_xor2_1 and four extracted ddpl_nand2_1 with 2 fF of wire
 on each rail, the deepest path of the demonstrator block. The figures below
-come from its run on the final commit of this release, on the same day as the
-run of section 6.
+come from its run on the tree committed as 0fa1981, which took 4.0 CPU
+minutes for its 57 ngspice runs.
 
 ===========================  ============  ============
 figure                       -40 C         125 C
@@ -278,23 +278,24 @@ delay and the drawn wiring of the delay line.
 ==============================
 
 The CPU time of each stage is kept against the budget in CPU-minutes. The
-figures below come from ``make test`` in a clean clone of commit d6e533b,
+figures below come from ``make test`` in a clean clone of commit 0fa1981,
 run by ``.ci/run`` with an empty HOME on an 8-core machine, as printed by its
 stage lines. CPU time is user plus system time of the stage and its children.
 
 ==============================  ============  ===========  ===================
 stage                           wall (s)      CPU (s)      budget (CPU-min)
 ==============================  ============  ===========  ===================
-install and unit tests          44.2          42.9         5
-cell generation, LEF and pin    0.8           0.8          15
+install and unit tests          45.6          44.9         5
+cell generation, LEF and pin    0.7           0.7          15
 access
 extraction and                  not built     not built    60
 characterisation
 block place, route and stream   not built     not built    5
-signoff checks of cells         11.4          45.3         45
+signoff checks of cells         16.7          52.6         45
 benches at both corners         not built     not built    120
 faults                          not built     not built    30
 ==============================  ============  ===========  ===================
 
-The unit tests include the coupling study of section 3, which runs ngspice
-once.
+The unit tests run ngspice twice, once for the coupling study of section 3
+and once for a converter of two stages, and run signoff extract once on a
+converter of two stages.
