@@ -7,7 +7,7 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 STAGE   = /usr/bin/time -f "stage $(1): %e s wall, %U s user, %S s system"
 
-.PHONY: all views gds lef access row-study delta-study lclayout lclayout-0.29 unit test signoff pending commit-views clean
+.PHONY: all views gds lef access guard row-study delta-study lclayout lclayout-0.29 unit test signoff pending commit-views clean
 
 all: views
 
@@ -24,7 +24,7 @@ $(VENV)/ready: pyproject.toml
 # Views
 # ---------------------------------------------------------------------------
 
-views: gds lef access
+views: gds lef access guard
 
 gds: $(VENV)/ready
 	$(call STAGE,cell generation) $(PY) -m updrail.build --out build/gds
@@ -34,6 +34,9 @@ lef: gds
 
 access: lef
 	$(call STAGE,access) $(PY) -m updrail.access --gds build/gds --report build/access/report.txt
+
+guard: gds
+	$(call STAGE,guard deck) $(PY) rules/guard.py --gds build/gds --report build/guard/report.txt
 
 # every cell drawn on each candidate row height, judged by signoff's drawn checks
 row-study: $(VENV)/ready
@@ -64,8 +67,9 @@ $(LCVENV)/ready:
 lclayout-0.29: $(VENV)/ready $(LCVENV)/ready
 	$(PY) -m updrail.lctry --lclayout $(LCVENV)/bin/lclayout inv_2 ddpl_nand2_1 ddpl_xor2_1
 
-commit-views: lef
+commit-views: lef guard
 	cp build/lef/*.lef lef/
+	cp build/guard/report.txt doc/guard.txt
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
@@ -83,7 +87,7 @@ pending:
 
 # the pending list is printed even when sign-off fails, and the failure is kept
 test: unit
-	rm -rf build/gds build/lef build/access
+	rm -rf build/gds build/lef build/access build/guard
 	$(MAKE) views
 	$(MAKE) signoff; status=$$?; $(MAKE) pending; exit $$status
 

@@ -9,8 +9,9 @@ The first release holds two DDPL gates, the CMOS-to-DDPL converter and two
 plain cells on the 5.04 um row template of the updrail row template specification. Every cell is drawn by
 the project's klayout.db drawer and finished by its ring pass, which adds the
 rails, both guard rings, NWell, pSD, the boundary and the rail labels. Each
-cell passes signoff's drc, abutment, lvs, pex, lef and original checks in the
-run named in section 6.
+cell passes signoff's drc, abutment, lvs, pex, lef and original checks and the
+project's guard deck (GR.1, GR.2, GR.3 and RS.1) in the run named in
+section 6.
 
 The cells' sizes are given below beside the kit's cells of the same function.
 The kit's cells sit on its 3.78 um rows without guard rings.
@@ -99,12 +100,12 @@ output inverter        sg13_lv_nmos    0.74      0.13
 
 The rail Y stage lies in the left half of the cell and the rail Y_N stage in
 the right half. The two precharge devices share one VSS diffusion and the two
-headers one VDD diffusion. The nearest diffusions of the two rails'
-precharged nodes are X and X_N in the PMOS band, 2.17 um apart as drawn,
-against the 1.0 um of the rail-node spacing. The figure was computed from the
-drawer's own placement and equals the five gates and four diffusions between
-the two nodes, 5 x 0.13 um + 4 x 0.38 um. The guard-ring deck, which will
-measure it from the layout, is not built yet.
+headers one VDD diffusion. The guard deck measures the nearest diffusions of
+the two rails' precharged nodes as X and X_N in the PMOS band, 2.170 um apart,
+against the 1.00 um of the rail-node spacing, in the run named in section 6.
+The figure equals the hand sum of the five gates and four diffusions between
+the two nodes, 5 x 0.13 um + 4 x 0.38 um = 2.17 um, and a unit test holds the
+two equal.
 
 The pins land on these Metal1 and Metal2 track crossings, as the pin access
 check of the build reports them.
@@ -148,11 +149,9 @@ straps that cross the channel. They are joined by Metal2 bars, A_N, B_N and A
 over the PMOS band and B over the NMOS band, each reached through a Via1 on
 the gate's contact pad. The bars are part of the input pins in the LEF.
 
-The nearest diffusions of the two rails' precharged nodes are X and X_N in the
-PMOS band, 2.68 um apart as drawn. The figure is the drawer's placement and
-equals the six gates and five diffusions between the two nodes,
-6 x 0.13 um + 5 x 0.38 um. The guard-ring deck, which will measure it from
-the layout, is not built yet.
+The guard deck measures the nearest diffusions of the two rails' precharged
+nodes as X and X_N in the PMOS band, 2.680 um apart, in the run named in
+section 6.
 
 The pins land on these Metal1 and Metal2 track crossings, as the pin access
 check of the build reports them.
@@ -233,7 +232,9 @@ CLK bar above and the CLK_D bar below, so a router reaches A through a stacked
 via from Metal3. The columns of CLK, Y and Y_N are open upwards.
 
 The cell passes signoff's drc, abutment, lvs, pex, lef, original and rebuilt
-checks in the run named in section 6. ``tests/test_converter.py`` checks the
+checks in the run named in section 6. The guard deck measures the nearest
+diffusions of the two rails' precharged nodes as X and X_N, 5.890 um apart,
+because the input stage lies between the two drivers. ``tests/test_converter.py`` checks the
 channel's clearance of the inner columns for 2, 5 and 10 stages.
 
 5.2 Delta and the stage count

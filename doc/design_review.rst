@@ -49,18 +49,27 @@ below is the run of ``make test`` that ``.ci/run`` makes.
      - medium
      - Each DDPL cell commits a node list with its precharged nodes and rail
        pairs.
-     - The node lists of ddpl_nand2_1 and ddpl_xor2_1 are checked against
-       their schematics by ``tests/test_nodes.py``, which also fails a list
-       of either cell that names a missing net. The deck's tests are not built
-       (pending).
+     - The node lists of ddpl_nand2_1, ddpl_xor2_1 and cmos2ddpl_1 are
+       checked against their schematics by ``tests/test_nodes.py``. The guard
+       deck finds each listed node through the layout net matched to the
+       schematic. In ``tests/test_guard.py`` it reports Y and Y_N drains
+       0.99 um apart (case rs_outputs_close) and X and X_N drains 0.99 um apart
+       (rs_close) below the limit, and fails on a listed net that is absent
+       (rs_absent_node), a garbled node list and a layout that does not match.
+       signoff's spec rail_spacing passes on every cell in make test. The
+       qcrit bench, the second reader of the node lists, is not built
+       (pending under DR-2 and the qcrit row).
    * - DR-5
      - A pitch rule measured from tap to tap misses a missing end tap.
      - medium
      - GR.3 is a coverage rule with every point within 0.30 um of a tap
        centre, and the template adds a tap at each ring corner.
      - ``tests/test_ring.py`` walks every tapped segment of every drawn cell in
-       10 nm steps. The deck and both ``tap_removed`` patches are not built
-       (pending).
+       10 nm steps. The guard deck's GR.3 counts a gap 10 nm past 0.30 um in
+       the middle and at the end of a segment and none at exactly 0.30 um
+       (``tests/test_guard.py``, cases tap_gap_*). signoff's faults check
+       catches both ``tap_removed`` patches (inner tap of ddpl_nand2_1, end
+       tap of ddpl_xor2_1) by spec guard_taps in make test.
    * - DR-6
      - Flip-flops clocked one or two buf_4 levels later than the gates that
        feed them store the heavier rail.
@@ -103,7 +112,11 @@ below is the run of ``make test`` that ``.ci/run`` makes.
        0.48 um from the cell side.
      - The kit's drc passes on the five drawn cells and on every abutted pair in
        make test. ``tests/test_ring.py`` refuses a device just inside either
-       clearance. GR.1 is not built (pending).
+       clearance. The guard deck's GR.1 passes on every drawn cell through
+       signoff's spec guard_rings in make test, and counts a ring opened by a
+       one-grid gap and a PMOS channel in a ptap hole (``tests/test_guard.py``,
+       cases ring_gap and ring_mixed). The routed block waits for adder2
+       (pending as plan:block:guard_deck).
    * - DR-11
      - Inner ring segments tapped only at the sides break LU.d and LU.d1 in
        cells wider than about 12 um.

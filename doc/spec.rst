@@ -99,8 +99,9 @@ inner band                   Cont with its own Metal1 island in reserved tap
                              columns only, at least every 24 sites
 ===========================  ==================================================
 
-Every point of a tapped segment therefore lies within 0.24 um of a tap
-centre, and a missing tap leaves a point at least 0.37 um away. The cell-side
+Every point of a tapped segment's centre line therefore lies within 0.24 um
+of a tap centre, inside the template's tap reach of 0.30 um, and a missing tap
+leaves a point at least 0.37 um away. The cell-side
 taps are joined to their rail by a Metal1 strap 0.16 um wide centred on the
 cell edge. The inner tap columns keep every point of a ring within the kit's
 6 um limit of Activ beyond a contact (LU.d, LU.d1) in cells of any width.
@@ -165,3 +166,39 @@ Cnt.c       Activ enclosure of Cont                                    0.07
 Cnt.d       GatPoly enclosure of Cont                                  0.07
 Cnt.e       Cont on GatPoly space to Activ                             0.14
 ==========  =========================================================  =======
+
+7. Guard-ring and spacing deck
+==============================
+
+The project's deck judges the rings and the rail-node spacing, which the kit's
+deck does not check. It runs on every listed cell in ``make`` and as the
+signoff bench ``guard``, whose figures ``guard.ring_violations``,
+``guard.tap_gaps`` and ``guard.rail_spacing_um`` the specification bounds. It
+reads every number from the template. Its rules are listed below.
+
+=====  ========================================================================
+rule   statement as the deck checks it
+=====  ========================================================================
+GR.1   Every NMOS channel lies in exactly one hole of the ptap ring and every
+       PMOS channel in exactly one hole of the ntap ring, and no hole of a
+       ring holds channels of the other kind. Each channel and each such hole
+       counts once.
+GR.2   Ring Activ is nowhere narrower than the ring width (0.30 um). The centre
+       line of every segment, the inner bands included, lies in ring Activ.
+       Each narrow place and each break counts once.
+GR.3   Every point of the centre line of a rail-side or cell-side segment, its
+       ends included, lies within the tap reach (0.30 um) of the centre of a
+       Cont on that ring. Each run of points out of reach counts once.
+RS.1   For each rail pair of a cell's node list, the least distance between
+       the source and drain diffusions of the precharged nodes of one rail and
+       those of the other is at least the rail-node spacing (1.00 um).
+=====  ========================================================================
+
+The segments are placed from the template and the cell's prBoundary. GR.3 is
+judged on the 1 nm database grid. For RS.1 the deck extracts the layout's
+devices and nets, matches them to the cell's schematic and takes each listed
+node's diffusion from the layout net matched to the schematic net of that
+name, so no label of the drawer is read for it. A listed node that is not
+found, a layout that does not match its schematic, and a cell with a CLK port
+but no node list all stop the deck with an error. The inner bands are tapped
+only in the tap columns, so GR.3 leaves them to the kit's LU.d and LU.d1.

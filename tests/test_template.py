@@ -73,6 +73,21 @@ def test_tap_pitch_past_limit_fails(tmp_path):
         template.load(write(tmp_path, replace("tap_pitch", "0.605")))
 
 
+def test_tap_reach_at_limit_passes(tmp_path):
+    assert template.load(write(tmp_path, replace("tap_reach", "0.30"))).get("ring", "tap_reach") == 0.30
+
+
+def test_tap_reach_past_limit_fails(tmp_path):
+    with pytest.raises(template.TemplateError, match="tap reach"):
+        template.load(write(tmp_path, replace("tap_reach", "0.305")))
+
+
+def test_tap_pitch_past_shorter_reach_fails(tmp_path):
+    text = replace("tap_reach", "0.235")
+    with pytest.raises(template.TemplateError, match="tap pitch"):
+        template.load(write(tmp_path, text))
+
+
 def test_inner_tap_columns_past_limit_fail(tmp_path):
     with pytest.raises(template.TemplateError, match="24 sites"):
         template.load(write(tmp_path, replace("inner_tap_sites", "25")))

@@ -16,7 +16,7 @@ FIELDS = {
     "site":    {"width": float, "height": float, "name": str, "symmetry": str},
     "rails":   {"width": float},
     "tracks":  {"m1_pitch": float, "m1_offset": float, "m2_pitch": float, "m2_offset": float},
-    "ring":    {"width": float, "tap_pitch": float, "inner_tap_sites": int,
+    "ring":    {"width": float, "tap_pitch": float, "tap_reach": float, "inner_tap_sites": int,
                 "ptap_inner_y": float, "ntap_inner_y": float},
     "wells":   {"nwell_y": float, "psd_overhang": float, "psd_cut": float},
     "devices": {"activ_clearance": float, "gate_clearance": float,
@@ -115,6 +115,7 @@ RULES = {
     "cont_activ":     0.07,
     "cont_poly":      0.07,
     "cont_gate_activ": 0.14,
+    "tap_reach":      0.30,
 }
 
 
@@ -130,7 +131,8 @@ def _check(path, v):
          "row height is not a whole number of Metal1 tracks")
     need(abs(site["width"] - v["tracks"]["m2_pitch"]) < 1e-9, "site width differs from the Metal2 pitch")
     need(ring["width"] >= RULES["cont"] + 2 * RULES["cont_activ"] - 1e-9, "ring band is narrower than a tapped Activ")
-    need(ring["tap_pitch"] <= 2 * 0.30 + 1e-9, "tap pitch leaves a point more than 0.30 um from a tap")
+    need(ring["tap_reach"] <= RULES["tap_reach"] + 1e-9, "tap reach is longer than GR.3 allows")
+    need(ring["tap_pitch"] <= 2 * ring["tap_reach"] + 1e-9, "tap pitch leaves a point beyond the tap reach")
     need(1 <= ring["inner_tap_sites"] <= 24, "inner tap columns are more than 24 sites apart")
     need(dev["activ_clearance"] >= ring["width"] / 2 + RULES["activ_space"] - 1e-9, "device Activ too near the cell side")
     need(dev["gate_clearance"] >= ring["width"] / 2 + wells["psd_overhang"] + RULES["psd_to_gate"] - 1e-9,

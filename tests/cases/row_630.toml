@@ -31,6 +31,7 @@ m2_offset = 0.24
 [ring]
 width            = 0.30
 tap_pitch        = 0.48
+tap_reach        = 0.30
 inner_tap_sites  = 24
 ptap_inner_y     = 1.66
 ntap_inner_y     = 2.44

@@ -1,0 +1,226 @@
+# ---------------------------------------------------------------------------
+# test_guard.py  guard-ring and rail-spacing deck
+# ---------------------------------------------------------------------------
+
+import importlib.util
+import shutil
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+import guard_cases
+from updrail import template
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("guard", ROOT / "rules" / "guard.py")
+guard = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(guard)
+
+T = template.load()
+CASES = sorted(path.stem for path in guard_cases.CASES.glob("*.toml"))
+
+
+# ---------------------------------------------------------------------------
+# Described cases
+# ---------------------------------------------------------------------------
+
+def test_every_rule_has_cases():
+    assert {"ring_gap", "ring_narrow", "tap_gap_middle", "tap_gap_end", "rs_close", "rs_at_limit",
+            "rs_two_pairs", "rs_two_pairs_swapped", "rs_absent_node", "rs_garbled_nodes",
+            "rs_outputs_close"} <= set(CASES)
+
+
+@pytest.mark.parametrize("case_name", CASES)
+def test_case_gives_its_expected_result(case_name, tmp_path):
+    name, case, (gds, schematic, nodes) = guard_cases.write(case_name, tmp_path)
+    expect = case["expect"]
+    if "error" in expect:
+        with pytest.raises(guard.DeckError, match=expect["error"]):
+            guard.judge(name, gds, schematic, nodes, T)
+        return
+    result = guard.judge(name, gds, schematic, nodes, T)
+    counts = {key: len(result[key]) for key in ("gr1", "gr2", "gr3")}
+    assert counts == {key: expect.get(key, 0) for key in counts}, result
+    if "rail_spacing_um" in expect:
+        values = guard.figures([result])
+        assert values["rail_spacing_um"] == pytest.approx(expect["rail_spacing_um"], abs=1e-9)
+        limit = T.get("devices", "rail_node_space")
+        below = sum(1 for pair in result["pairs"] if pair["um"] < limit - 1e-9)
+        assert below == expect["below"]
+    if "nodes" in expect:
+        assert [list(pair["nodes"]) for pair in result["pairs"]] == [expect["nodes"]]
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def result(cell, spacings, gr1=0, gr3=0):
+    return {"cell": cell, "gr1": ["x"] * gr1, "gr2": [], "gr3": ["x"] * gr3,
+            "pairs": [{"rails": ("Y", "Y_N"), "um": value, "nodes": ("X", "X_N")} for value in spacings]}
+
+
+def test_least_spacing_over_cells_in_both_orders():
+    first, second = result("a", [2.17]), result("b", [1.40, 2.68])
+    assert guard.figures([first, second])["rail_spacing_um"] == 1.40
+    assert guard.figures([second, first])["rail_spacing_um"] == 1.40
+
+
+def test_counts_add_over_cells():
+    values = guard.figures([result("a", [2.0], gr1=1), result("b", [2.0], gr1=2, gr3=1)])
+    assert values["ring_violations"] == 3
+    assert values["tap_gaps"] == 1
+
+
+def test_no_measured_pair_fails():
+    with pytest.raises(guard.DeckError, match="no rail pair"):
+        guard.figures([result("inv", [])])
+
+
+def test_uncovered_refuses_a_slanted_segment():
+    with pytest.raises(guard.DeckError, match="axis-parallel"):
+        guard.uncovered(db.Edge(0, 0, 100, 100), [(0, 0)], 300)
+
+
+def test_uncovered_runs_in_both_directions():
+    taps = [(0, 0), (620, 0)]
+    assert guard.uncovered(db.Edge(0, 0, 620, 0), taps, 300) == [(301, 319)]
+    assert guard.uncovered(db.Edge(620, 0, 0, 0), taps, 300) == [(301, 319)]
+    assert guard.uncovered(db.Edge(0, 0, 600, 0), [(0, 0), (600, 0)], 300) == []
+
+
+# ---------------------------------------------------------------------------
+# Inputs that must fail
+# ---------------------------------------------------------------------------
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(guard.DeckError, match="no layout"):
+        guard.Cell(tmp_path / "absent.gds", "absent")
+
+
+def test_garbled_layout_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"not a stream file")
+    with pytest.raises(guard.DeckError, match="unreadable"):
+        guard.Cell(path, "garbled")
+
+
+def test_layout_without_boundary_fails(tmp_path):
+    layout = db.Layout()
+    cell = layout.create_cell("bare")
+    cell.shapes(layout.layer(1, 0)).insert(db.Box(0, 0, 100, 100))
+    layout.write(str(tmp_path / "bare.gds"))
+    with pytest.raises(guard.DeckError, match="no prBoundary"):
+        guard.Cell(tmp_path / "bare.gds", "bare")
+
+
+def test_missing_schematic_fails(tmp_path):
+    name, case, (gds, schematic, nodes) = guard_cases.write("rs_at_limit", tmp_path)
+    schematic.unlink()
+    with pytest.raises(guard.DeckError, match="no schematic|no subcircuit"):
+        guard.judge(name, gds, schematic, nodes, T)
+
+
+def project_copy(tmp_path, names):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "gds").mkdir()
+    lines = []
+    for name in names:
+        lines.append(f"[{name}]\ninputs = []\noutputs = []\ngenerator = \"drawer\"\n")
+        for suffix in (".spice", ".nodes.toml"):
+            source = ROOT / "cells" / f"{name}{suffix}"
+            if source.is_file():
+                shutil.copyfile(source, tmp_path / "cells" / source.name)
+        from updrail import cells
+        cells.DRAWERS[name](T).write(tmp_path / "gds" / f"{name}.gds")
+    (tmp_path / "cells" / "cells.toml").write_text("\n".join(lines))
+    return tmp_path / "cells" / "cells.toml", tmp_path / "gds"
+
+
+def test_clocked_cell_without_node_list_fails(tmp_path):
+    cells_toml, gds = project_copy(tmp_path, ["ddpl_nand2_1"])
+    (tmp_path / "cells" / "ddpl_nand2_1.nodes.toml").unlink()
+    with pytest.raises(guard.DeckError, match="CLK port but no node list"):
+        guard.run(cells_toml, gds, t=T)
+
+
+def test_missing_cell_list_fails(tmp_path):
+    with pytest.raises(guard.DeckError, match="no cell list"):
+        guard.run(tmp_path / "cells.toml", tmp_path, t=T)
+
+
+def test_garbled_cell_list_fails(tmp_path):
+    (tmp_path / "cells.toml").write_text("[ddpl_nand2_1\n")
+    with pytest.raises(guard.DeckError, match="cells.toml"):
+        guard.run(tmp_path / "cells.toml", tmp_path, t=T)
+
+
+def test_main_fails_without_figures_on_a_missing_layout(tmp_path, capsys):
+    cells_toml, gds = project_copy(tmp_path, ["ddpl_nand2_1"])
+    (gds / "ddpl_nand2_1.gds").unlink()
+    assert guard.main(["--cells", str(cells_toml), "--gds", str(gds), "--report", str(tmp_path / "r.txt")]) == 1
+    out = capsys.readouterr()
+    assert "no layout" in out.err and "=" not in out.out
+
+
+# ---------------------------------------------------------------------------
+# The library's cells
+# ---------------------------------------------------------------------------
+
+def test_library_cells_pass_and_print_three_figures(tmp_path, capsys):
+    cells_toml, gds = project_copy(tmp_path, ["ddpl_nand2_1", "inv_2", "tap_1"])
+    report = tmp_path / "report.txt"
+    assert guard.main(["--cells", str(cells_toml), "--gds", str(gds), "--report", str(report)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["ring_violations = 0", "tap_gaps = 0", "rail_spacing_um = 2.170"]
+    text = report.read_text()
+    assert text.startswith("# Generated by rules/guard.py")
+    assert "ddpl_nand2_1" in text and "tap_1" in text
+
+
+def test_nand2_spacing_equals_its_hand_sum(tmp_path):
+    cells_toml, gds = project_copy(tmp_path, ["ddpl_nand2_1"])
+    [cell] = guard.run(cells_toml, gds, t=T)
+    [pair] = cell["pairs"]
+    assert pair["nodes"] == ("X", "X_N")
+    assert pair["um"] == pytest.approx(5 * 0.13 + 4 * 0.38, abs=1e-9)
+
+
+# ---------------------------------------------------------------------------
+# Listed nodes in signoff's extracted netlist
+# ---------------------------------------------------------------------------
+
+EXTRACTED = """* ddpl_nand2_1, extracted by Magic
+.subckt ddpl_nand2_1 A A_N B B_N CLK Y Y_N VDD VSS
+X0 x A_N h VDD sg13_lv_pmos w=1u l=0.13u
+X1 x_n B m_n VDD sg13_lv_pmos w=1u l=0.13u
+X2 Y x VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+X3 Y_N x_n VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+.ends
+"""
+
+
+def test_listed_nodes_are_found_in_any_case(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED)
+    assert guard.netlist_nodes(netlist, "ddpl_nand2_1", ROOT / "cells") == ["X", "X_N", "Y", "Y_N"]
+
+
+def test_listed_node_missing_from_the_netlist_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED.replace("X1 x_n B m_n", "X1 x_q B m_n").replace("Y_N x_n", "Y_N x_q"))
+    with pytest.raises(guard.DeckError, match="X_N of ddpl_nand2_1 are not nets"):
+        guard.netlist_nodes(netlist, "ddpl_nand2_1", ROOT / "cells")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(guard.DeckError, match="no extracted netlist"):
+        guard.netlist_nodes(tmp_path / "cells.spice", "ddpl_nand2_1", ROOT / "cells")
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED.replace("ddpl_nand2_1", "ddpl_xor2_1"))
+    with pytest.raises(guard.DeckError, match="no subcircuit ddpl_nand2_1"):
+        guard.netlist_nodes(netlist, "ddpl_nand2_1", ROOT / "cells")
