@@ -279,23 +279,26 @@ delay and the drawn wiring of the delay line.
 ==============================
 
 The CPU time of each stage is kept against the budget in CPU-minutes. The
-figures below come from ``make test`` in a clean clone of commit 0fa1981,
+figures below come from ``make test`` in a clean clone of commit 216fcb0,
 run by ``.ci/run`` with an empty HOME on an 8-core machine, as printed by its
 stage lines. CPU time is user plus system time of the stage and its children.
 
 ==============================  ============  ===========  ===================
 stage                           wall (s)      CPU (s)      budget (CPU-min)
 ==============================  ============  ===========  ===================
-install and unit tests          45.6          44.9         5
-cell generation, LEF and pin    0.7           0.7          15
-access
+install and unit tests          49.3          48.3         5
+cell generation, LEF, pin       1.2           1.2          15
+access and guard deck
 extraction and                  not built     not built    60
 characterisation
 block place, route and stream   not built     not built    5
-signoff checks of cells         16.7          52.6         45
+signoff checks of cells         20.7          64.5         45
 benches at both corners         not built     not built    120
-faults                          not built     not built    30
+faults                          in signoff    in signoff   30
 ==============================  ============  ===========  ===================
+
+signoff runs the two tap_removed faults inside its own run, 4 s of its wall
+time in that run, so their time is part of the signoff row.
 
 The unit tests run ngspice twice, once for the coupling study of section 3
 and once for a converter of two stages, and run signoff extract once on a
