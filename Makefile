@@ -7,7 +7,7 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 STAGE   = /usr/bin/time -f "stage $(1): %e s wall, %U s user, %S s system"
 
-.PHONY: all views gds lef access guard row-study delta-study lclayout lclayout-0.29 unit test signoff pending commit-views clean
+.PHONY: all views gds lef access guard lib row-study delta-study lclayout lclayout-0.29 unit test signoff pending commit-views clean
 
 all: views
 
@@ -24,7 +24,7 @@ $(VENV)/ready: pyproject.toml
 # Views
 # ---------------------------------------------------------------------------
 
-views: gds lef access guard
+views: gds lef access guard lib
 
 gds: $(VENV)/ready
 	$(call STAGE,cell generation) $(PY) -m updrail.build --out build/gds
@@ -34,6 +34,13 @@ lef: gds
 
 access: lef
 	$(call STAGE,access) $(PY) -m updrail.access --gds build/gds --report build/access/report.txt
+
+# extraction by signoff, characterisation at both corners, Liberty and the Verilog models from it
+CHARACTERISED := inv_2 ddpl_nand2_1 ddpl_xor2_1
+
+lib: lef
+	$(call STAGE,extraction and characterisation) sh -c 'signoff extract signoff/updrail.toml $(CHARACTERISED) && \
+	    $(PY) -m updrail.charz && $(PY) -m updrail.liberty && $(PY) -m updrail.verilog'
 
 guard: gds
 	$(call STAGE,guard deck) $(PY) rules/guard.py --gds build/gds --report build/guard/report.txt
@@ -67,9 +74,11 @@ $(LCVENV)/ready:
 lclayout-0.29: $(VENV)/ready $(LCVENV)/ready
 	$(PY) -m updrail.lctry --lclayout $(LCVENV)/bin/lclayout inv_2 ddpl_nand2_1 ddpl_xor2_1
 
-commit-views: lef guard
+commit-views: lef guard lib
 	cp build/lef/*.lef lef/
 	cp build/guard/report.txt doc/guard.txt
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
@@ -87,7 +96,7 @@ pending:
 
 # the pending list is printed even when sign-off fails, and the failure is kept
 test: unit
-	rm -rf build/gds build/lef build/access build/guard
+	rm -rf build/gds build/lef build/access build/guard build/charz build/lib build/verilog build/extracted
 	$(MAKE) views
 	$(MAKE) signoff; status=$$?; $(MAKE) pending; exit $$status
 

@@ -11,7 +11,7 @@ the project's klayout.db drawer and finished by its ring pass, which adds the
 rails, both guard rings, NWell, pSD, the boundary and the rail labels. Each
 cell passes signoff's drc, abutment, lvs, pex, lef and original checks and the
 project's guard deck (GR.1, GR.2, GR.3 and RS.1) in the run named in
-section 6.
+section 7.
 
 The cells' sizes are given below beside the kit's cells of the same function.
 The kit's cells sit on its 3.78 um rows without guard rings.
@@ -55,7 +55,7 @@ tap_1           drawer     a cell with no device, made by the ring pass alone
 The lclayout trial runs lclayout 0.0.18 with the project's technology file
 ``src/updrail/lctech.py``, judges its layout and then applies the ring pass.
 Its verdicts are written to ``build/lclayout/report.txt``. The runs below were
-made on the 5.04 um row, on the same day as the run of section 6.
+made on the 5.04 um row, on the same day as the run of section 7.
 
 * ``make lclayout-0.29`` runs the trial with klayout 0.29.12 in a separate
   environment. lclayout placed and routed inv_2 in 3.5 s and ddpl_nand2_1 in
@@ -102,7 +102,7 @@ The rail Y stage lies in the left half of the cell and the rail Y_N stage in
 the right half. The two precharge devices share one VSS diffusion and the two
 headers one VDD diffusion. The guard deck measures the nearest diffusions of
 the two rails' precharged nodes as X and X_N in the PMOS band, 2.170 um apart,
-against the 1.00 um of the rail-node spacing, in the run named in section 6.
+against the 1.00 um of the rail-node spacing, in the run named in section 7.
 The figure equals the hand sum of the five gates and four diffusions between
 the two nodes, 5 x 0.13 um + 4 x 0.38 um = 2.17 um, and a unit test holds the
 two equal.
@@ -151,7 +151,7 @@ the gate's contact pad. The bars are part of the input pins in the LEF.
 
 The guard deck measures the nearest diffusions of the two rails' precharged
 nodes as X and X_N in the PMOS band, 2.680 um apart, in the run named in
-section 6.
+section 7.
 
 The pins land on these Metal1 and Metal2 track crossings, as the pin access
 check of the build reports them.
@@ -232,7 +232,7 @@ CLK bar above and the CLK_D bar below, so a router reaches A through a stacked
 via from Metal3. The columns of CLK, Y and Y_N are open upwards.
 
 The cell passes signoff's drc, abutment, lvs, pex, lef, original and rebuilt
-checks in the run named in section 6. The guard deck measures the nearest
+checks in the run named in section 7. The guard deck measures the nearest
 diffusions of the two rails' precharged nodes as X and X_N, 5.890 um apart,
 because the input stage lies between the two drivers. ``tests/test_converter.py`` checks the
 channel's clearance of the inner columns for 2, 5 and 10 stages.
@@ -275,7 +275,66 @@ stage, takes 165 ps. Four stages give 660 ps, against a delta of 777 ps from
 the extracted converter, a ratio of 1.18. The difference is the drivers' own
 delay and the drawn wiring of the delay line.
 
-6. Continuous integration time
+6. Timing, energy and leakage
+=============================
+
+inv_2, ddpl_nand2_1 and ddpl_xor2_1 are characterised at typ_1p20V_25C and
+slow_1p08V_125C by ``updrail.charz`` on the netlists that ``signoff extract``
+writes. Each arc is run in ngspice at every point of a 5 x 5 grid of input
+transitions (0.0186 to 1.263 ns, 20 % to 80 % of a straight ramp) and loads
+(0.001 to 0.06 pF), one thread per run and eight runs at a time. A DDPL cell
+is precharged before every run. Its data arcs are falling arcs, each with one
+full state of the other inputs as its condition, and CLK carries a rising arc
+for precharge and a falling arc with all inputs low. Pin capacitance is charge
+over swing, and leakage is the static power of every source in three input
+states. ``updrail.liberty`` writes one library per corner to ``lib/`` and
+``updrail.verilog`` writes the models to ``verilog/`` from the typical
+library, with the delays at 0.0966 ns and 0.004 pF. signoff's logic, liberty
+and arcs checks pass on the three cells at both corners in the run named in
+section 7.
+
+The cells are set beside the kit's cells of the same function below, at input
+transition 0.0966 ns and load 0.0234 pF, a point of both grids. The figures
+come from ``python3 -m updrail.kit_compare`` on the Liberty committed with
+commit {commit} (report ``doc/kit_compare.txt``). A DDPL cell's delay and slew
+are those of its falling data arc. Its energy per cycle is each rail's
+precharge by CLK plus the mean of the rail's data discharges, without the
+load's CV^2, and the kit cell's is the rise plus fall energy of input A.
+
+=================  ==========  ==========  =========  ==========  ==========
+cell               delay (ps)  slew (ps)   C_A (fF)   E (fJ)      leak (pW)
+=================  ==========  ==========  =========  ==========  ==========
+typ_1p20V_25C
+inv_2              79.9        53.7        6.67       6.34        116.0
+sg13g2_inv_2       122.0       98.8        5.67       6.10        126.0
+ddpl_nand2_1       175.0       87.9        1.46       40.85       196.9
+sg13g2_nand2_1     147.6       129.1       2.89       4.41        81.2
+ddpl_xor2_1        222.3       96.8        3.91       49.13       218.3
+sg13g2_xor2_1      210.5       148.6       5.75       15.59       184.8
+slow_1p08V_125C
+inv_2              104.5       76.1        6.48       5.41        606.8
+sg13g2_inv_2       166.1       144.0       5.34       5.24        612.9
+ddpl_nand2_1       262.8       144.2       1.43       33.90       1226.2
+sg13g2_nand2_1     208.1       197.1       2.72       3.70        316.2
+ddpl_xor2_1        341.1       157.6       3.86       40.69       1518.9
+sg13g2_xor2_1      314.9       233.8       5.31       12.54       861.6
+=================  ==========  ==========  =========  ==========  ==========
+
+A DDPL gate precharges and discharges both output rails in every cycle,
+whatever the data, so its energy per cycle is 9 times (ddpl_nand2_1) and 3
+times (ddpl_xor2_1) that of the kit's single-rail cell at the typical corner.
+The kit's delays and slews are the mean of its rising and falling edges, and
+sg13g2_xor2_1's arc is the one with B low.
+
+signoff re-simulates the delays, slews, capacitances, leakage and the CLK
+pin's energy, but not the energy of the data arcs. The energy per cycle is
+therefore checked against a second simulation in ``tests/test_charz.py``:
+ddpl_nand2_1's schematic is characterised at one grid point and the composed
+energy, 36.2 fJ, is compared with one whole precharge and evaluation cycle in
+ngspice, 33.2 fJ, which must agree within 25 %. The whole cycle also holds the
+input rails that fall without moving an output, which no arc carries.
+
+7. Continuous integration time
 ==============================
 
 The CPU time of each stage is kept against the budget in CPU-minutes. The

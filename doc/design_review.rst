@@ -143,7 +143,9 @@ below is the run of ``make test`` that ``.ci/run`` makes.
      - high
      - The budget is kept in CPU-minutes per stage.
      - make test prints each stage's time, and the datasheet's budget table
-       records them. Stages that do not exist yet have no time (pending).
+       records them. Extraction and characterisation of inv_2, ddpl_nand2_1
+       and ddpl_xor2_1 at both corners is the first bench-like stage with a
+       time. Stages that do not exist yet have no time (pending).
    * - DR-14
      - Delay-line steps up to 1.57 ns cannot place delta just below t_crit.
      - medium
@@ -280,8 +282,9 @@ a project row of ``signoff/updrail.toml``, and its rule is given in section 4.
      - The converter's input window is absent from Liberty, so static timing
        passes blocks that decode wrongly.
      - not built yet
-     - cmos2ddpl_1 is not drawn. Its Liberty rule is in section 4, and
-       ``plan:review:converter_window`` stands on pending.
+     - cmos2ddpl_1 is drawn but not characterised, so it has no Liberty yet.
+       Its Liberty rule is in section 4, and ``plan:review:converter_window``
+       stands on pending.
 
 4. Rules for parts not built yet
 ================================

@@ -1,0 +1,374 @@
+# ---------------------------------------------------------------------------
+# test_charz.py  characteriser, Liberty writer and Verilog writer
+# ---------------------------------------------------------------------------
+
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from updrail import charz, kit_compare, liberty, verilog
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+TYP   = {"process": "tt", "vdd": 1.2, "temp": 25.0}
+
+
+# ---------------------------------------------------------------------------
+# Descriptions
+# ---------------------------------------------------------------------------
+
+def describe(tmp_path, timing, cells=None):
+    (tmp_path / "timing.toml").write_text(timing)
+    (tmp_path / "cells.toml").write_text(cells or (ROOT / "cells" / "cells.toml").read_text())
+    return charz.load_timing(tmp_path / "timing.toml", tmp_path / "cells.toml")
+
+
+INV = """
+[inv_2]
+leakage = ["A", "!A"]
+[inv_2.function]
+Y = "!A"
+[[inv_2.arc]]
+pin = "Y"
+related = "A"
+edges = ["rise", "fall"]
+when = ""
+"""
+
+
+def test_project_description_loads():
+    described = charz.load_timing()
+    assert set(described) == {"inv_2", "ddpl_nand2_1", "ddpl_xor2_1"}
+    arcs = described["ddpl_xor2_1"]["arcs"]
+    assert len(arcs) == 12
+    assert all(a["sense"] == "positive_unate" for a in arcs)
+
+
+def test_inverter_arc_is_negative_unate(tmp_path):
+    [rise, fall] = describe(tmp_path, INV)["inv_2"]["arcs"]
+    assert (rise["edge"], rise["input_from"], rise["sense"]) == ("rise", 1, "negative_unate")
+    assert (fall["edge"], fall["input_from"]) == ("fall", 0)
+
+
+def test_kit_cell_name_is_refused(tmp_path):
+    cells = "[sg13g2_inv_2]\ninputs = [\"A\"]\noutputs = [\"Y\"]\n"
+    with pytest.raises(charz.CharzError, match="kit cell"):
+        describe(tmp_path, INV.replace("inv_2", "sg13g2_inv_2"), cells)
+
+
+def test_made_up_kit_is_refused(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('kit = "nokit"\n[[corner]]\nname = "typ"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
+    with pytest.raises(charz.CharzError, match="nokit"):
+        charz.corners(limits)
+
+
+def test_project_corners():
+    assert charz.corners() == {"typ_1p20V_25C": TYP, "slow_1p08V_125C": {"process": "ss", "vdd": 1.08,
+                                                                          "temp": 125.0}}
+
+
+def test_when_must_state_every_side_input(tmp_path):
+    text = (ROOT / "cells" / "timing.toml").read_text().replace('when    = "!CLK & A & B & B_N"', 'when = "!CLK & A & B"')
+    with pytest.raises(charz.CharzError, match="leaves \\['B_N'\\] open"):
+        describe(tmp_path, text)
+
+
+def test_arc_that_cannot_happen_is_refused(tmp_path):
+    text = (ROOT / "cells" / "timing.toml").read_text().replace('when    = "!CLK & A & B & B_N"',
+                                                                  'when    = "!CLK & A & B & !B_N"')
+    with pytest.raises(charz.CharzError, match="A_N cannot make Y fall"):
+        describe(tmp_path, text)
+
+
+def test_garbled_description_fails(tmp_path):
+    with pytest.raises(charz.CharzError, match="garbled"):
+        describe(tmp_path, INV + "\n[[inv_2.arc]\n")
+
+
+def test_garbled_function_fails(tmp_path):
+    with pytest.raises(charz.CharzError, match="garbled"):
+        describe(tmp_path, INV.replace('Y = "!A"', 'Y = "!A &"'))
+
+
+def test_expression_evaluation():
+    assert charz.evaluate("CLK | (A_N & B_N)", {"CLK": 0, "A_N": 1, "B_N": 1})
+    assert not charz.evaluate("CLK | (A_N & B_N)", {"CLK": 0, "A_N": 0, "B_N": 1})
+    with pytest.raises(charz.CharzError, match="needs"):
+        charz.evaluate("A & B", {"A": 1})
+    with pytest.raises(charz.CharzError, match="holds"):
+        charz.evaluate("__import__('os')", {})
+
+
+# ---------------------------------------------------------------------------
+# Netlists and runs
+# ---------------------------------------------------------------------------
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(charz.CharzError, match="no extracted netlist"):
+        charz.plan(charz.load_timing(), "typ_1p20V_25C", TYP, extracted=tmp_path, out=tmp_path)
+
+
+def test_netlist_with_other_ports_fails(tmp_path):
+    (tmp_path / "inv_2.spice").write_text(".subckt inv_2 A Z VDD VSS\n.ends\n")
+    described = {"inv_2": charz.load_timing()["inv_2"]}
+    with pytest.raises(charz.CharzError, match="ports"):
+        charz.plan(described, "typ_1p20V_25C", TYP, extracted=tmp_path, out=tmp_path)
+
+
+def fake_ngspice(tmp_path, monkeypatch, out, err=None):
+    script = tmp_path / "fake_ngspice"
+    shutil.copyfile(CASES / "delta" / "fake_ngspice", script)
+    script.chmod(0o755)
+    monkeypatch.setenv("FAKE_NGSPICE_OUT", str(CASES / "charz" / out))
+    monkeypatch.setenv("FAKE_NGSPICE_CODE", "0")
+    if err:
+        monkeypatch.setenv("FAKE_NGSPICE_ERR", str(CASES / "charz" / err))
+    else:
+        monkeypatch.delenv("FAKE_NGSPICE_ERR", raising=False)
+    return str(script)
+
+
+def inverter_project(tmp_path):
+    (tmp_path / "extracted").mkdir()
+    shutil.copyfile(ROOT / "cells" / "inv_2.spice", tmp_path / "extracted" / "inv_2.spice")
+    (tmp_path / "timing.toml").write_text(INV)
+    return dict(timing=tmp_path / "timing.toml", extracted=tmp_path / "extracted", out=tmp_path / "out",
+                slews=(0.0966,), loads=(0.004,), corner_names=["typ_1p20V_25C"])
+
+
+def test_ngspice_error_fails_the_characterisation(tmp_path, monkeypatch):
+    ngspice = fake_ngspice(tmp_path, monkeypatch, "arc.out", err="error.err")
+    with pytest.raises(charz.CharzError, match="ngspice reported"):
+        charz.characterise(ngspice=ngspice, **inverter_project(tmp_path))
+
+
+def test_run_without_crossing_fails_the_characterisation(tmp_path, monkeypatch):
+    ngspice = fake_ngspice(tmp_path, monkeypatch, "nocross.out")
+    with pytest.raises(charz.CharzError, match="no crossing printed for delay"):
+        charz.characterise(ngspice=ngspice, **inverter_project(tmp_path))
+
+
+def run(edge="fall"):
+    return {"pin": "Y", "related": "A", "edge": edge}
+
+
+def test_levels_of_an_arc_that_happened_pass():
+    charz.check_levels("inv_2", run(), {"before": 1.19, "after": 0.01}, 1.2)
+    charz.check_levels("inv_2", run("rise"), {"before": 0.01, "after": 1.19}, 1.2)
+
+
+@pytest.mark.parametrize("before, after", [(1.07, 0.01), (1.19, 0.13)])
+def test_levels_just_past_the_rail_fail(before, after):
+    with pytest.raises(charz.CharzError, match="did not happen"):
+        charz.check_levels("inv_2", run(), {"before": before, "after": after}, 1.2)
+
+
+# ---------------------------------------------------------------------------
+# Liberty reader
+# ---------------------------------------------------------------------------
+
+LIBRARY = """library (probe) {
+  lu_table_template (t) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 0.2, 0.4");
+    index_2 ("0.001, 0.01");
+  }
+  cell (c) {
+    pin (Y) {
+      timing () {
+        cell_fall (t) {
+          values ("1, 2", \\
+                  "3, 4", \\
+                  "6, 5");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def table_of(text):
+    library = liberty.parse(text)
+    cell = liberty.children(library, "cell")[0]
+    timing = liberty.children(liberty.children(cell, "pin")[0], "timing")[0]
+    return library, liberty.children(timing, "cell_fall")[0]
+
+
+def test_entry_picks_the_grid_point_with_unequal_neighbours_in_both_orders():
+    library, table = table_of(LIBRARY)
+    assert liberty.entry(library, table, 0.2, 0.001) == 3
+    assert liberty.entry(library, table, 0.2, 0.01) == 4
+    assert liberty.entry(library, table, 0.4, 0.001) == 6
+    assert liberty.entry(library, table, 0.4, 0.01) == 5
+    assert liberty.entry(library, table, 0.1, 0.01) == 2
+
+
+def test_entry_off_the_grid_fails():
+    library, table = table_of(LIBRARY)
+    with pytest.raises(liberty.LibertyError, match="not a grid point"):
+        liberty.entry(library, table, 0.3, 0.001)
+
+
+@pytest.mark.parametrize("broken", ['"3, x"', '"3"', '"3, 4, 5"'])
+def test_garbled_table_fails(broken):
+    library, table = table_of(LIBRARY.replace('"3, 4"', broken))
+    with pytest.raises(liberty.LibertyError):
+        liberty.entry(library, table, 0.2, 0.001)
+
+
+@pytest.mark.parametrize("broken", [LIBRARY[:-3], LIBRARY.replace("index_1 (", "index_1 ((", 1),
+                                    LIBRARY.replace("library", "libary"), LIBRARY + "cell (d) { }\n"])
+def test_garbled_library_fails(broken):
+    with pytest.raises(liberty.LibertyError):
+        liberty.parse(broken)
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="no Liberty file"):
+        liberty.read(tmp_path / "absent.lib")
+
+
+# ---------------------------------------------------------------------------
+# Writers
+# ---------------------------------------------------------------------------
+
+def measured():
+    grid = [[0.1]]
+    arcs = []
+    for edge, start in (("rise", 1), ("fall", 0)):
+        arcs.append({"pin": "Y", "related": "A", "edge": edge, "input_from": start, "when": "",
+                     "sense": "negative_unate", "delay": [[0.04 if edge == "rise" else 0.03]],
+                     "transition": grid, "energy": [[0.005]]})
+    return {"corner": TYP, "slews": [0.0966], "loads": [0.004],
+            "cells": {"inv_2": {"arcs": arcs, "caps": {"A": {"rise": 0.006, "fall": 0.007}},
+                                "leakage": [{"when": "A", "power": 150.0}, {"when": "!A", "power": 70.0}]}}}
+
+
+def test_liberty_writer_round_trip():
+    described = {"inv_2": charz.load_timing()["inv_2"]}
+    text = liberty.write(measured(), "typ_1p20V_25C", described)
+    assert text.startswith("/* Generated by updrail.liberty")
+    library = liberty.parse(text)
+    cells = {c["args"][0]: c for c in liberty.children(library, "cell")}
+    assert set(cells) == {"inv_2", "tap_1"}
+    assert cells["inv_2"]["attrs"]["cell_leakage_power"] == "110"
+    pin = {p["args"][0]: p for p in liberty.children(cells["inv_2"], "pin")}
+    assert pin["A"]["attrs"]["capacitance"] == "0.0065"
+    timing = liberty.children(pin["Y"], "timing")[0]
+    assert liberty.entry(library, liberty.children(timing, "cell_rise")[0], 0.0966, 0.004) == 0.04
+
+
+def test_liberty_writer_refuses_a_kit_cell():
+    data = measured()
+    data["cells"]["sg13g2_inv_2"] = data["cells"].pop("inv_2")
+    with pytest.raises(liberty.LibertyError, match="kit cell"):
+        liberty.write(data, "typ_1p20V_25C", {"sg13g2_inv_2": charz.load_timing()["inv_2"]})
+
+
+def test_verilog_delays_are_the_stated_table_entries(tmp_path):
+    described = {"inv_2": charz.load_timing()["inv_2"]}
+    source = tmp_path / "probe.lib"
+    source.write_text(liberty.write(measured(), "typ_1p20V_25C", described))
+    [path] = verilog.write_all(source, tmp_path / "v")
+    text = path.read_text()
+    assert text.startswith("// Generated by updrail.verilog from probe.lib")
+    assert "(A => Y) = (0.0400, 0.0300);" in text
+    assert "assign Y = !A;" in text
+
+
+def test_verilog_writer_refuses_a_cell_without_delay(tmp_path):
+    described = {"inv_2": charz.load_timing()["inv_2"]}
+    text = liberty.write(measured(), "typ_1p20V_25C", described)
+    text = text.replace("cell_rise (delay_template)", "rise_constraint (delay_template)")
+    text = text.replace("cell_fall (delay_template)", "fall_constraint (delay_template)")
+    source = tmp_path / "probe.lib"
+    source.write_text(text)
+    with pytest.raises(verilog.VerilogError, match="no delay table"):
+        verilog.write_all(source, tmp_path / "v")
+
+
+def test_committed_verilog_matches_the_committed_liberty():
+    library = liberty.read(ROOT / "lib" / "updrail_typ_1p20V_25C.lib")
+    for cell in liberty.children(library, "cell"):
+        if liberty.children(cell, "pin"):
+            expected = verilog.module(library, cell, "updrail_typ_1p20V_25C.lib")
+            assert (ROOT / "verilog" / f"{cell['args'][0]}.v").read_text() == expected
+
+
+# ---------------------------------------------------------------------------
+# Energy per cycle against a whole cycle in ngspice
+# ---------------------------------------------------------------------------
+
+def full_cycle(tmp_path, netlist, load):
+    """One precharge and evaluation of ddpl_nand2_1 with every rail falling in turn."""
+    vdd = TYP["vdd"]
+    events = {"CLK": [(0, vdd), (1.0, vdd), (1.02, 0), (6.0, 0), (6.02, vdd)],
+              "A": [(0, vdd), (2.0, vdd), (2.02, 0), (7.0, 0), (7.02, vdd)],
+              "B": [(0, vdd), (3.0, vdd), (3.02, 0), (7.0, 0), (7.02, vdd)],
+              "A_N": [(0, vdd), (4.0, vdd), (4.02, 0), (7.0, 0), (7.02, vdd)],
+              "B_N": [(0, vdd), (5.0, vdd), (5.02, 0), (7.0, 0), (7.02, vdd)]}
+    ports = charz.ports_of(netlist, "ddpl_nand2_1")
+    lines = charz.header("ddpl_nand2_1", netlist, TYP)
+    lines += [charz.source(pin, points) for pin, points in events.items()]
+    lines += [charz.instance("ddpl_nand2_1", ports), f"CY Y 0 {load}p", f"CYN Y_N 0 {load}p",
+              ".meas tran charge INTEG i(VVDD) FROM=0.9n TO=8.9n",
+              ".meas tran ileak AVG i(VVDD) FROM=8.5n TO=8.9n"]
+    text = "\n".join(lines + charz.footer(9.0))
+    init = charz.spiceinit(charz.kit_models())
+    figures = charz.run_all({"cycle": (text, tmp_path / "cycle", ("charge", "ileak"))}, init, 1)["cycle"]
+    supplied = -vdd * figures["charge"] + vdd * figures["ileak"] * 8.0e-9
+    return (supplied - 2 * load * 1e-12 * vdd * vdd) * 1e12
+
+
+def test_cycle_energy_matches_a_whole_cycle(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    netlist = ROOT / "cells" / "ddpl_nand2_1.spice"
+    (tmp_path / "extracted").mkdir()
+    shutil.copyfile(netlist, tmp_path / "extracted" / "ddpl_nand2_1.spice")
+    timing = (ROOT / "cells" / "timing.toml").read_text()
+    (tmp_path / "timing.toml").write_text(timing[timing.index("[ddpl_nand2_1]"):timing.index("# ----", timing.index("[ddpl_nand2_1]"))])
+    slew, load = 0.0186, 0.004
+    results, cpu = charz.characterise(["typ_1p20V_25C"], tmp_path / "out", timing=tmp_path / "timing.toml",
+                                      extracted=tmp_path / "extracted", slews=(slew,), loads=(load,))
+    described = charz.load_timing(tmp_path / "timing.toml")["ddpl_nand2_1"]
+    composed = charz.cycle_energy(results["typ_1p20V_25C"]["cells"]["ddpl_nand2_1"], described, 0, 0) * 1e3
+    whole = full_cycle(tmp_path, tmp_path / "extracted" / "ddpl_nand2_1.spice", load) * 1e3
+    print(f"composed {composed:.2f} fJ, whole cycle {whole:.2f} fJ")
+    assert abs(composed - whole) <= 0.25 * whole
+
+
+# ---------------------------------------------------------------------------
+# Comparison with the kit
+# ---------------------------------------------------------------------------
+
+def test_committed_kit_comparison_is_current():
+    corners = sorted(charz.corners(), reverse=True)
+    assert (ROOT / "doc" / "kit_compare.txt").read_text() == kit_compare.report(corners)
+
+
+def test_comparison_refuses_a_missing_cell():
+    library = liberty.parse(LIBRARY)
+    with pytest.raises(kit_compare.CompareError, match="not in the library"):
+        kit_compare.figures(library, "sg13g2_inv_2", ("A", "Y"))
+
+
+def test_comparison_refuses_an_arc_without_its_group():
+    library = liberty.parse(LIBRARY)
+    with pytest.raises(kit_compare.CompareError, match="0 timing groups"):
+        kit_compare.figures(library, "c", ("A", "Y"))
+
+
+def test_comparison_needs_a_kit_library(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kit_compare.CompareError, match="PDK_ROOT"):
+        kit_compare.kit_library("typ_1p20V_25C")
+
+
+def test_cycle_energy_needs_a_clocked_cell():
+    with pytest.raises(charz.CharzError, match="clocked"):
+        charz.cycle_energy({"arcs": []}, charz.load_timing()["inv_2"], 0, 0)
