@@ -296,7 +296,7 @@ section 7.
 The cells are set beside the kit's cells of the same function below, at input
 transition 0.0966 ns and load 0.0234 pF, a point of both grids. The figures
 come from ``python3 -m updrail.kit_compare`` on the Liberty committed with
-commit {commit} (report ``doc/kit_compare.txt``). A DDPL cell's delay and slew
+commit abb87ce (report ``doc/kit_compare.txt``). A DDPL cell's delay and slew
 are those of its falling data arc. Its energy per cycle is each rail's
 precharge by CLK plus the mean of the rail's data discharges, without the
 load's CV^2, and the kit cell's is the rise plus fall energy of input A.
@@ -338,27 +338,28 @@ input rails that fall without moving an output, which no arc carries.
 ==============================
 
 The CPU time of each stage is kept against the budget in CPU-minutes. The
-figures below come from ``make test`` in a clean clone of commit 216fcb0,
+figures below come from ``make test`` in a clean clone of commit abb87ce,
 run by ``.ci/run`` with an empty HOME on an 8-core machine, as printed by its
 stage lines. CPU time is user plus system time of the stage and its children.
 
 ==============================  ============  ===========  ===================
 stage                           wall (s)      CPU (s)      budget (CPU-min)
 ==============================  ============  ===========  ===================
-install and unit tests          49.3          48.3         5
-cell generation, LEF, pin       1.2           1.2          15
+install and unit tests          48.6          53.6         5
+cell generation, LEF, pin       1.3           1.2          15
 access and guard deck
-extraction and                  not built     not built    60
+extraction and                  71.8          554.9        60
 characterisation
 block place, route and stream   not built     not built    5
-signoff checks of cells         20.7          64.5         45
+signoff checks of cells         24.1          85.3         45
 benches at both corners         not built     not built    120
 faults                          in signoff    in signoff   30
 ==============================  ============  ===========  ===================
 
-signoff runs the two tap_removed faults inside its own run, 4 s of its wall
-time in that run, so their time is part of the signoff row.
+signoff runs the two tap_removed faults inside its own run, 6 s of its wall
+time in that run, so their time is part of the signoff row. The whole of
+``.ci/run`` took 2 min 31 s of wall time.
 
-The unit tests run ngspice twice, once for the coupling study of section 3
-and once for a converter of two stages, and run signoff extract once on a
-converter of two stages.
+The unit tests run ngspice for the coupling study of section 3, for a
+converter of two stages and for one grid point and one whole cycle of
+ddpl_nand2_1, and run signoff extract once on a converter of two stages.
