@@ -36,7 +36,7 @@ access: lef
 	$(call STAGE,access) $(PY) -m updrail.access --gds build/gds --report build/access/report.txt
 
 # extraction by signoff, characterisation at both corners, Liberty and the Verilog models from it
-CHARACTERISED := inv_2 ddpl_nand2_1 ddpl_xor2_1
+CHARACTERISED := cmos2ddpl_1 inv_2 ddpl_nand2_1 ddpl_xor2_1
 
 lib: lef
 	$(call STAGE,extraction and characterisation) sh -c 'signoff extract signoff/updrail.toml $(CHARACTERISED) && \

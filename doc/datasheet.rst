@@ -11,7 +11,7 @@ the project's klayout.db drawer and finished by its ring pass, which adds the
 rails, both guard rings, NWell, pSD, the boundary and the rail labels. Each
 cell passes signoff's drc, abutment, lvs, pex, lef and original checks and the
 project's guard deck (GR.1, GR.2, GR.3 and RS.1) in the run named in
-section 7.
+section 8.
 
 The cells' sizes are given below beside the kit's cells of the same function.
 The kit's cells sit on its 3.78 um rows without guard rings.
@@ -55,7 +55,7 @@ tap_1           drawer     a cell with no device, made by the ring pass alone
 The lclayout trial runs lclayout 0.0.18 with the project's technology file
 ``src/updrail/lctech.py``, judges its layout and then applies the ring pass.
 Its verdicts are written to ``build/lclayout/report.txt``. The runs below were
-made on the 5.04 um row, on the same day as the run of section 7.
+made on the 5.04 um row, on the same day as the run of section 8.
 
 * ``make lclayout-0.29`` runs the trial with klayout 0.29.12 in a separate
   environment. lclayout placed and routed inv_2 in 3.5 s and ddpl_nand2_1 in
@@ -102,7 +102,7 @@ The rail Y stage lies in the left half of the cell and the rail Y_N stage in
 the right half. The two precharge devices share one VSS diffusion and the two
 headers one VDD diffusion. The guard deck measures the nearest diffusions of
 the two rails' precharged nodes as X and X_N in the PMOS band, 2.170 um apart,
-against the 1.00 um of the rail-node spacing, in the run named in section 7.
+against the 1.00 um of the rail-node spacing, in the run named in section 8.
 The figure equals the hand sum of the five gates and four diffusions between
 the two nodes, 5 x 0.13 um + 4 x 0.38 um = 2.17 um, and a unit test holds the
 two equal.
@@ -151,7 +151,7 @@ the gate's contact pad. The bars are part of the input pins in the LEF.
 
 The guard deck measures the nearest diffusions of the two rails' precharged
 nodes as X and X_N in the PMOS band, 2.680 um apart, in the run named in
-section 7.
+section 8.
 
 The pins land on these Metal1 and Metal2 track crossings, as the pin access
 check of the build reports them.
@@ -232,7 +232,7 @@ CLK bar above and the CLK_D bar below, so a router reaches A through a stacked
 via from Metal3. The columns of CLK, Y and Y_N are open upwards.
 
 The cell passes signoff's drc, abutment, lvs, pex, lef, original and rebuilt
-checks in the run named in section 7. The guard deck measures the nearest
+checks in the run named in section 8. The guard deck measures the nearest
 diffusions of the two rails' precharged nodes as X and X_N, 5.890 um apart,
 because the input stage lies between the two drivers. ``tests/test_converter.py`` checks the
 channel's clearance of the inner columns for 2, 5 and 10 stages.
@@ -275,12 +275,47 @@ stage, takes 165 ps. Four stages give 660 ps, against a delta of 777 ps from
 the extracted converter, a ratio of 1.18. The difference is the drivers' own
 delay and the drawn wiring of the delay line.
 
+5.3 Timing model and input window
+---------------------------------
+
+The converter's Liberty gives Y and Y_N the function CLK, with one falling
+arc from CLK under A and one under !A for each rail, and a rising arc for
+precharge. The rail that A selects falls with CLK and the other one with
+CLK_D. The Liberty writer refuses a converter whose fall of Y under A is not
+shorter than under !A at every grid point, or whose fall of Y_N under !A is
+not the shorter one, so a swapped delay path cannot be written as a model.
+
+A must hold still in a window around the falling edge of CLK, which the
+Liberty states as non_seq_setup_falling and non_seq_hold_falling arcs from
+CLK to A. The setup is the latest change of A before the edge that still lets
+the new value's rail fall first. The hold is the earliest change after the
+edge that leaves the late rail of the held value no earlier than its nominal
+time less 10 % of delta. Both are found by a bisection of ten ngspice runs on
+the extracted converter with 0.0966 ns edges and 4 fF on each rail. The
+figures below are read from the Liberty committed with commit {commit}, the
+delays at 0.0966 ns and 0.004 pF. A negative setup means that A may still
+change after the edge.
+
+=============================  ===============  =================
+figure                         typ_1p20V_25C    slow_1p08V_125C
+=============================  ===============  =================
+CLK to the selected rail       145.6 ps         218.7 ps
+CLK to the other rail          941.7 ps         1523.9 ps
+CLK to either rail, rising     118.0 to 118.8   169.1 to 170.8
+                               ps               ps
+setup, A rising / falling      -2 / -63 ps      -8 / -99 ps
+hold, A rising / falling       660 / 603 ps     1084 / 997 ps
+=============================  ===============  =================
+
+The difference of the two falling arcs, 796 ps and 1305 ps, is delta under
+these loads.
+
 6. Timing, energy and leakage
 =============================
 
-inv_2, ddpl_nand2_1 and ddpl_xor2_1 are characterised at typ_1p20V_25C and
-slow_1p08V_125C by ``updrail.charz`` on the netlists that ``signoff extract``
-writes. Each arc is run in ngspice at every point of a 5 x 5 grid of input
+inv_2, ddpl_nand2_1, ddpl_xor2_1 and cmos2ddpl_1 are characterised at
+typ_1p20V_25C and slow_1p08V_125C by ``updrail.charz`` on the netlists that
+``signoff extract`` writes. Each arc is run in ngspice at every point of a 5 x 5 grid of input
 transitions (0.0186 to 1.263 ns, 20 % to 80 % of a straight ramp) and loads
 (0.001 to 0.06 pF), one thread per run and eight runs at a time. A DDPL cell
 is precharged before every run. Its data arcs are falling arcs, each with one
@@ -290,8 +325,9 @@ over swing, and leakage is the static power of every source in three input
 states. ``updrail.liberty`` writes one library per corner to ``lib/`` and
 ``updrail.verilog`` writes the models to ``verilog/`` from the typical
 library, with the delays at 0.0966 ns and 0.004 pF. signoff's logic, liberty
-and arcs checks pass on the three cells at both corners in the run named in
-section 7.
+and arcs checks pass on the four cells at both corners in the run named in
+section 8. signoff notes the converter's window arcs as not simulated, and
+the decode bench of section 7 judges them.
 
 The cells are set beside the kit's cells of the same function below, at input
 transition 0.0966 ns and load 0.0234 pF, a point of both grids. The figures
@@ -322,7 +358,7 @@ sg13g2_xor2_1      314.9       233.8       5.31       12.54       861.6
 
 A DDPL gate precharges and discharges both output rails in every cycle,
 whatever the data, so its energy per cycle is 9 times (ddpl_nand2_1) and 3
-times (ddpl_xor2_1) that of the kit's single-rail cell at the typical corner.
+times (ddpl_xor2_1) that of the kit's single-rail cell at both corners.
 The kit's delays and slews are the mean of its rising and falling edges, and
 sg13g2_xor2_1's arc is the one with B low.
 
@@ -334,7 +370,55 @@ energy, 36.2 fJ, is compared with one whole precharge and evaluation cycle in
 ngspice, 33.2 fJ, which must agree within 25 %. The whole cycle also holds the
 input rails that fall without moving an output, which no arc carries.
 
-7. Continuous integration time
+7. Decode bench
+===============
+
+The decode bench (signoff bench ``decode``, ``python3 -m updrail.decode``)
+proves that the DDPL cells pass the order of discharge on as their truth
+tables say. Two extracted cmos2ddpl_1 convert CMOS inputs A and B into rail
+pairs, which drive the extracted ddpl_nand2_1 and ddpl_xor2_1 together, with
+a 10 ns clock. Cycle 0 is not judged, and cycles 1 to 4 carry the vectors 00,
+01, 10 and 11. Every rail's first fall through half swing is decoded, a
+signal being 1 when its plain rail falls first. The decoded values of the
+converters and of both gates are compared with the hand-written truth tables
+in ``cells/*.truth.toml``, and an iverilog run of the Verilog models on the
+same vectors is decoded and compared the same way. Two rails that fall within
+one 10 ps time step count as a mismatch.
+
+In a fifth cycle, further converters have A moved against the falling edge:
+25 ps before the stated setup, 25 ps after the stated hold and halfway into
+the hold, for A rising and for A falling, beside two converters with A held.
+The first two must decode to the value that the window promises with the late
+rail on time, and the third must make the late rail early. The bench prints
+``mismatches``, which the specification's row decode holds at 0. It also
+compares delta of one converter with the delta study and fails when the ratio
+leaves 0.8 to 1.25.
+
+The table below gives the results of the run named in section 8.
+
+======================================  ===============  =================
+figure                                  typ_1p20V_25C    slow_1p08V_125C
+======================================  ===============  =================
+mismatches                              0                0
+late rail, A changed after the hold     -46 ps           -89 ps
+late rail, A changed halfway into it    -394 ps          -649 ps
+delta for A = 0, bench / study          787 / 777 ps     1291 / 1281 ps
+======================================  ===============  =================
+
+The late-rail figures are for A rising and are measured from the held
+converter's late rail. The limit is 10 % of delta, 79 ps and 130 ps. signoff's
+faults check plants the converter with its rails exchanged after the delay
+line, in schematic and layout together, and the bench counts 16 mismatches
+at both corners.
+
+OpenSTA 3.1.0, the version on this machine, reads the window arcs but checks
+them against the clock's source time instead of its falling edge. The test
+``tests/test_sta.py`` therefore misses two of its three cases, a change of A
+inside the hold and a window that is met, and lists them as misses of the
+tool. Its third case, a late A, passes only because that OpenSTA reports a
+setup violation at every arrival. The decode bench's window cases stand in.
+
+8. Continuous integration time
 ==============================
 
 The CPU time of each stage is kept against the budget in CPU-minutes. The

@@ -28,8 +28,14 @@ below is the run of ``make test`` that ``.ci/run`` makes.
      - Decode compares with truth tables written apart from every generated
        view. The Liberty writer refuses a converter whose arc under A is not
        the shorter one for Y.
-     - Not built. The decode bench, the fault ``rails_swapped`` and a unit
-       test of the Liberty writer will cover it (pending).
+     - The decode bench (signoff bench ``decode``) compares the order of
+       every rail with the hand-written truth tables of ddpl_nand2_1 and
+       ddpl_xor2_1 and with an iverilog run of the Verilog models, at both
+       corners in make test. signoff's faults check catches both
+       ``rails_swapped`` entries: ``rails_swapped_decode`` by spec decode and
+       ``rails_swapped_liberty`` by the Liberty writer's refusal.
+       ``tests/test_charz.py`` holds the refusal for swapped and for equal
+       delays.
    * - DR-2
      - A strike that pulls charge out of a low floating node never upsets it,
        and a bisection reports its upper bound as a passing charge.
@@ -95,8 +101,11 @@ below is the run of ``make test`` that ``.ci/run`` makes.
      - medium
      - ddpl_dff_1 brings its state out on QC. The converter's window is now
        also stated in Liberty (second review, case 5).
-     - Not built. signoff's logic and arcs on ddpl_dff_1 and the decode
-       bench's window cases will cover it (pending).
+     - The converter's window is stated in Liberty as non_seq_setup_falling
+       and non_seq_hold_falling arcs, which signoff's arcs check notes as not
+       simulated. The decode bench moves A 25 ps outside the stated setup and
+       hold and halfway into the hold at both corners in make test. ddpl_dff_1
+       and its QC pin are not built (pending).
    * - DR-9
      - Clock-tree synthesis adds buf_4 cells, so the block fails LVS.
      - high
@@ -159,7 +168,10 @@ below is the run of ``make test`` that ``.ci/run`` makes.
      - ngspice starts a symmetric SR latch at its metastable point.
      - medium
      - Every bench of a cell with an SR latch starts with one unjudged cycle.
-     - Not built. The decode and block benches will cover it (pending).
+     - The decode bench does not judge its first cycle, and
+       ``tests/test_decode.py`` fixes its vector list with cycle 0 outside
+       the judged ones. No cell with an SR latch is built yet, so the latch
+       benches and the block bench remain (pending).
 
 2. Findings of the review of the changed plan
 =============================================
@@ -196,8 +208,16 @@ stands on ``signoff/pending`` as ``plan:review:DR-n``.
        earlier than its nominal time less 10 % of delta. signoff's arcs check
        cannot see it, so a 'tool:' row with the decode bench and an OpenSTA
        test stands in.
-     - Not built. The decode bench's window cases and the OpenSTA test of a
-       late A will cover it with cmos2ddpl_1 (pending).
+     - The characteriser finds the hold by rail timing (0.66 ns and 0.60 ns
+       at typ_1p20V_25C, 1.08 ns and 1.00 ns at slow_1p08V_125C, for A rising
+       and falling). In the decode bench a change 25 ps after the hold leaves
+       the late rail on time and a change halfway into it makes the late rail
+       early, at both corners in make test. signoff notes the window arcs as
+       not simulated, so no signoff item fails and no 'tool:' row of signoff
+       stands. The OpenSTA test ``tests/test_sta.py`` misses two of its three
+       cases, because OpenSTA 3.1.0 checks non_seq arcs against the clock's
+       source time. They are listed misses, and the decode bench stands in
+       (pending as a 'tool:' row).
    * - DR-18
      - Relative limits on the block's energy admit about 21 fF of coupling
        between rails, and the block's single supply also feeds cells that
@@ -281,10 +301,11 @@ a project row of ``signoff/updrail.toml``, and its rule is given in section 4.
    * - 5
      - The converter's input window is absent from Liberty, so static timing
        passes blocks that decode wrongly.
-     - not built yet
-     - cmos2ddpl_1 is drawn but not characterised, so it has no Liberty yet.
-       Its Liberty rule is in section 4, and ``plan:review:converter_window``
-       stands on pending.
+     - resolved
+     - cmos2ddpl_1's Liberty states the window as non_seq_setup_falling and
+       non_seq_hold_falling arcs from CLK to A at both corners, and the
+       decode bench's window cases judge it. The OpenSTA test stands as a
+       listed miss of the tool (DR-17).
 
 4. Rules for parts not built yet
 ================================
@@ -309,10 +330,3 @@ The following rules bind the parts that later releases add.
 * The qcrit bench strikes each late-side node just after CLK falls, with the
   cell's early inputs delayed to the block's t_crit. A late rail that falls
   before t_crit counts as an upset even when the cell's own order survives.
-* cmos2ddpl_1's Liberty states the window of A as ``non_seq_setup_falling``
-  and ``non_seq_hold_falling`` against CLK. The setup is found by the decoded
-  order, and the hold by rail timing as the earliest change of A that leaves
-  the late rail no earlier than its nominal time less 10 % of delta (DR-17).
-  signoff's arcs check cannot see an early late rail, so a row whose reason
-  starts with 'tool:' stands in pending, and the decode bench's window cases
-  and an OpenSTA test stand in for it.

@@ -40,7 +40,7 @@ when = ""
 
 def test_project_description_loads():
     described = charz.load_timing()
-    assert set(described) == {"inv_2", "ddpl_nand2_1", "ddpl_xor2_1"}
+    assert set(described) == {"cmos2ddpl_1", "inv_2", "ddpl_nand2_1", "ddpl_xor2_1"}
     arcs = described["ddpl_xor2_1"]["arcs"]
     assert len(arcs) == 12
     assert all(a["sense"] == "positive_unate" for a in arcs)
@@ -372,3 +372,51 @@ def test_comparison_needs_a_kit_library(monkeypatch):
 def test_cycle_energy_needs_a_clocked_cell():
     with pytest.raises(charz.CharzError, match="clocked"):
         charz.cycle_energy({"arcs": []}, charz.load_timing()["inv_2"], 0, 0)
+
+
+# ---------------------------------------------------------------------------
+# Converter
+# ---------------------------------------------------------------------------
+
+def converter_measured(short, long):
+    arcs = []
+    for pin, early in (("Y", "A"), ("Y_N", "!A")):
+        for when in ("A", "!A"):
+            delay = short if when == early else long
+            arcs.append({"pin": pin, "related": "CLK", "edge": "fall", "when": when, "sense": "positive_unate",
+                         "input_from": 1, "delay": [[delay]], "transition": [[0.05]], "energy": [[0.05]]})
+    return {"arcs": arcs}
+
+
+def test_converter_with_its_early_rails_passes():
+    described = charz.load_timing()["cmos2ddpl_1"]
+    liberty.check_early("cmos2ddpl_1", described, converter_measured(0.15, 0.95))
+
+
+@pytest.mark.parametrize("short, long", [(0.95, 0.15), (0.15, 0.15)])
+def test_converter_with_swapped_or_equal_rails_is_refused(short, long):
+    described = charz.load_timing()["cmos2ddpl_1"]
+    with pytest.raises(liberty.LibertyError, match="refused: cmos2ddpl_1's Y falls no sooner under A"):
+        liberty.check_early("cmos2ddpl_1", described, converter_measured(short, long))
+
+
+def test_early_rail_is_taken_from_the_runs():
+    described = charz.load_timing()["cmos2ddpl_1"]
+    arcs = converter_measured(0.15, 0.95)["arcs"]
+    assert charz.early_rail(described, arcs, 1) == "Y"
+    assert charz.early_rail(described, arcs, 0) == "Y_N"
+    swapped = converter_measured(0.95, 0.15)["arcs"]
+    assert charz.early_rail(described, swapped, 1) == "Y_N"
+
+
+def test_window_search_needs_a_bracket():
+    assert charz.bisect_change(lambda t: t >= 0.3, 0.0, 1.0) == pytest.approx(0.3, abs=1.0 / 2 ** charz.SEARCH_STEPS)
+    with pytest.raises(charz.CharzError, match="not bracketed"):
+        charz.bisect_change(lambda t: True, 0.0, 1.0)
+    with pytest.raises(charz.CharzError, match="not bracketed"):
+        charz.bisect_change(lambda t: False, 0.0, 1.0)
+
+
+def test_subset_keeps_only_the_named_cells():
+    text = charz.subset((ROOT / "cells" / "timing.toml").read_text(), ["cmos2ddpl_1"])
+    assert "[cmos2ddpl_1.window]" in text and "[ddpl_nand2_1]" not in text and "[[inv_2.arc]]" not in text

@@ -9,11 +9,12 @@ import re
 import resource
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import template
 from .study_coupling import StudyError, kit_models, spiceinit
-from .study_delta import run_all
+from .study_delta import run_all, simulate
 
 ROOT      = template.ROOT
 TIMING    = ROOT / "cells" / "timing.toml"
@@ -36,10 +37,10 @@ SLEW_HIGH = 80
 
 # stimulus times in ns
 EDGE      = 0.02
-PRE_END   = 1.0
-SIDE_AT   = 1.5
-ARC_AT    = 2.5
-SETTLE    = 3.0
+PRE_END    = 1.0
+SIDE_AT    = 1.5
+EVALUATION = 1.5
+SETTLE     = 3.0
 CAP_RAMP  = 0.1
 STEP      = 0.001
 MAX_STEP  = 0.005
@@ -140,6 +141,13 @@ def load_timing(timing=TIMING, cells=CELLS):
         precharge = entry.get("precharge")
         if precharge is not None and precharge not in inputs:
             raise CharzError(f"{name}: precharge {precharge!r} is no input")
+        static = entry.get("static", [])
+        early = entry.get("early", {})
+        window = entry.get("window")
+        if set(static) - set(inputs) or set(early) - set(outputs):
+            raise CharzError(f"{name}: static inputs or early rails name unknown pins")
+        if window is not None and (window.get("pin") not in static or window.get("clock") != precharge):
+            raise CharzError(f"{name}: a window needs a static pin and the precharge clock")
 
         arcs = []
         for arc in entry.get("arc", []):
@@ -150,7 +158,9 @@ def load_timing(timing=TIMING, cells=CELLS):
         if not leakage:
             raise CharzError(f"{name}: no leakage state")
         result[name] = {"inputs": inputs, "outputs": outputs, "functions": functions, "precharge": precharge,
-                        "arcs": arcs, "leakage": [(liberty_when(t), s) for t, s in zip(entry["leakage"], leakage)]}
+                        "arcs": arcs, "leakage": [(liberty_when(t), s) for t, s in zip(entry["leakage"], leakage)],
+                        "static": static, "early": {pin: liberty_when(w) for pin, w in early.items()},
+                        "window": window, "evaluation": float(entry.get("evaluation", EVALUATION))}
     return result
 
 
@@ -247,14 +257,16 @@ def arc_deck(cell, ports, description, run, slew, load, netlist, corner):
     vdd = corner["vdd"]
     length = slew / ((SLEW_HIGH - SLEW_LOW) / 100)
     related, out = run["related"], run["pin"]
-    start = ARC_AT if run["clocked"] else 1.0
+    start = PRE_END + description["evaluation"] if run["clocked"] else 1.0
     stop = start + length + SETTLE
     lines = header(cell, netlist, corner)
     clock = run["precharge"]
 
     for pin in description["inputs"]:
         high, low = vdd, 0.0
-        if pin == related:
+        if pin in description["static"] and pin != related:
+            points = [(0, run["state"][pin] * vdd)]
+        elif pin == related:
             begin = run["input_from"] * vdd
             end = vdd - begin
             if run["clocked"] and pin == clock and begin == low:
@@ -374,6 +386,133 @@ def plan(described, corner_name, corner, extracted=EXTRACTED, out=OUT, slews=SLE
     return runs, index
 
 
+# ---------------------------------------------------------------------------
+# Window of a static input against the falling clock edge
+# ---------------------------------------------------------------------------
+
+WINDOW_SLEW  = SLEWS[1]
+WINDOW_LOAD  = LOADS[1]
+CLOCK_AT     = 2.0
+SEARCH_STEPS = 10
+HOLD_SHARE   = 0.10
+
+
+def window_deck(cell, ports, description, netlist, corner, old, new, change):
+    """A held at old, then changed to new at change ns from the clock's falling edge (50 % points)."""
+    vdd = corner["vdd"]
+    window = description["window"]
+    length = WINDOW_SLEW / ((SLEW_HIGH - SLEW_LOW) / 100)
+    stop = CLOCK_AT + description["evaluation"]
+    lines = header(cell, netlist, corner)
+    for pin in description["inputs"]:
+        if pin == window["clock"]:
+            points = [(0, vdd), *ramp(vdd, 0, CLOCK_AT, length)]
+        elif pin == window["pin"]:
+            points = [(0, old * vdd)]
+            if change is not None:
+                points += ramp(old * vdd, new * vdd, CLOCK_AT + change, length)
+        else:
+            raise CharzError(f"{cell}: a window run drives only {window['pin']} and {window['clock']}")
+        lines.append(source(pin, points))
+    lines += [instance(cell, ports)]
+    lines += [f"C{out} {out} 0 {WINDOW_LOAD:.6g}p" for out in description["outputs"]]
+    lines.append("")
+    lines += [f".meas tran t_{out.lower()} WHEN v({out})='vdd/2' FALL=1 FROM={CLOCK_AT:.6g}n"
+              for out in description["outputs"]]
+    return "\n".join(lines + footer(stop))
+
+
+def early_rail(description, arcs, value):
+    """The output whose measured fall from the clock is the shortest when the window pin holds value.
+
+    It is taken from the runs, not from the description, so that the Liberty writer
+    is the one to judge a converter whose rails are swapped.
+    """
+    pin, clock = description["window"]["pin"], description["window"]["clock"]
+    when = pin if value else f"!{pin}"
+    falls = [(a["delay"][0][0], a["pin"]) for a in arcs
+             if a["related"] == clock and a["edge"] == "fall" and a["when"] == when]
+    if len({out for _, out in falls}) != len(description["outputs"]):
+        raise CharzError(f"no falling arc of every output under {when}")
+    return min(falls)[1]
+
+
+def bisect_change(passes, low, high, steps=SEARCH_STEPS):
+    """The least change time in [low, high] that passes, when low fails and high passes."""
+    if passes(low) or not passes(high):
+        raise CharzError(f"the window search from {low:.3f} to {high:.3f} ns is not bracketed")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def window(cell, description, arcs, netlist, corner, folder, init, ngspice="ngspice", timeout=TIMEOUT, jobs=4):
+    """Setup and hold of the window pin against the falling clock edge, for each edge of the pin.
+
+    The four searches run side by side, each its own sequence of ngspice runs.
+    """
+    ports = ports_of(netlist, cell)
+    outputs = description["outputs"]
+    names = tuple(f"t_{out.lower()}" for out in outputs)
+
+    def times(old, new, change, tag, counter):
+        text = window_deck(cell, ports, description, netlist, corner, old, new, change)
+        counter.append(tag)
+        try:
+            figures = simulate(text, Path(folder) / f"{tag}_{len(counter)}", names, init, ngspice, timeout)
+        except StudyError as error:
+            raise CharzError(str(error)) from None
+        return {out: figures[f"t_{out.lower()}"] for out in outputs}
+
+    def setup(old):
+        # the latest change before the edge that still lets the new value's rail fall first
+        new, counter = 1 - old, []
+        early = early_rail(description, arcs, new)
+        late = next(out for out in outputs if out != early)
+        tag = f"setup_{'rise' if new else 'fall'}"
+
+        def right(before):
+            t = times(old, new, -before, tag, counter)
+            return t[early] < t[late]
+
+        return bisect_change(right, -0.5, 1.0), None, len(counter)
+
+    def hold(old):
+        # the earliest change after the edge that leaves the late rail of the held value on time
+        new, counter = 1 - old, []
+        tag = f"hold_{'rise' if new else 'fall'}"
+        early = early_rail(description, arcs, old)
+        late = next(out for out in outputs if out != early)
+        reference = times(old, old, None, f"{tag}_ref", counter)
+        delta = reference[late] - reference[early]
+        if not delta > 0:
+            raise CharzError(f"{cell}: the late rail {late} does not fall after {early}")
+        limit = reference[late] - HOLD_SHARE * delta
+
+        def on_time(after):
+            return times(old, new, after, tag, counter)[late] >= limit
+
+        return bisect_change(on_time, 0.0, 2 * delta * 1e9 + 0.5), delta * 1e9, len(counter)
+
+    tasks = {(kind, old): (setup if kind == "setup" else hold, old) for kind in ("setup", "hold") for old in (0, 1)}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {key: pool.submit(function, old) for key, (function, old) in tasks.items()}
+        found = {key: future.result() for key, future in futures.items()}
+
+    result = {"setup": {}, "hold": {}, "delta": {}, "runs": 0, "slew": WINDOW_SLEW}
+    for (kind, old), (value, delta, runs) in found.items():
+        edge = "rise" if old == 0 else "fall"
+        result[kind][edge] = value
+        if delta is not None:
+            result["delta"][edge] = delta
+        result["runs"] += runs
+    return result
+
+
 def check_levels(cell, run, figures, vdd):
     before, after = figures["before"], figures["after"]
     start_high = run["edge"] == "fall"
@@ -456,12 +595,32 @@ def characterise(corner_names=None, out=OUT, jobs=JOBS, ngspice="ngspice", timeo
             figures = run_all(runs, init, jobs, ngspice, timeout)
         except StudyError as error:
             raise CharzError(str(error)) from None
+        cells_result = tables(described, figures, windows, known[name], slews, loads)
+        extra = 0
+        for cell, description in sorted(described.items()):
+            if description["window"] is not None:
+                found = window(cell, description, cells_result[cell]["arcs"], Path(extracted) / f"{cell}.spice",
+                               known[name],
+                               Path(out) / name / cell / "window", init, ngspice, timeout)
+                cells_result[cell]["window"] = found
+                extra += found["runs"]
         results[name] = {"corner": known[name], "slews": list(slews), "loads": list(loads),
-                         "cells": tables(described, figures, windows, known[name], slews, loads),
-                         "runs": len(runs)}
+                         "cells": cells_result, "runs": len(runs) + extra}
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return results, cpu
+
+
+def subset(text, cells):
+    """The description's text with only the named cells' tables."""
+    kept, keep = [], False
+    for line in text.splitlines():
+        match = re.match(r"^\[\[?([A-Za-z_0-9]+)(?:\.[^\]]*)?\]\]?\s*$", line)
+        if match:
+            keep = match.group(1) in cells
+        if keep:
+            kept.append(line)
+    return "\n".join(kept) + "\n"
 
 
 def main(argv=None):
@@ -469,9 +628,23 @@ def main(argv=None):
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--jobs", type=int, default=JOBS)
     parser.add_argument("--corner", action="append")
+    parser.add_argument("--cell", action="append", help="characterise only these cells")
+    parser.add_argument("--slew", type=float, help="one input transition (ns) in place of the grid")
+    parser.add_argument("--load", type=float, help="one load (pF) in place of the grid")
     args = parser.parse_args(argv)
     try:
-        results, cpu = characterise(args.corner, args.out, args.jobs)
+        timing = TIMING
+        if args.cell:
+            timing = Path(args.out) / "timing.toml"
+            timing.parent.mkdir(parents=True, exist_ok=True)
+            described = tomllib.loads(TIMING.read_text())
+            missing = set(args.cell) - set(described)
+            if missing:
+                raise CharzError(f"{sorted(missing)} not in {TIMING}")
+            timing.write_text(subset(TIMING.read_text(), args.cell))
+        slews = (args.slew,) if args.slew else SLEWS
+        loads = (args.load,) if args.load else LOADS
+        results, cpu = characterise(args.corner, args.out, args.jobs, timing=timing, slews=slews, loads=loads)
     except (CharzError, StudyError) as error:
         print(f"updrail.charz: {error}", file=sys.stderr)
         return 1

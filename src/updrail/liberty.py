@@ -64,7 +64,24 @@ def groups(arcs):
     return found
 
 
+def check_early(name, described, measured):
+    """Refuse a cell whose early rail's falling arc is not the shorter one at every grid point (DR-1)."""
+    for out, when in described.get("early", {}).items():
+        falls = [a for a in measured["arcs"] if a["pin"] == out and a["edge"] == "fall"
+                 and a["related"] == described["precharge"]]
+        early = [a for a in falls if a["when"] == when]
+        late = [a for a in falls if a["when"] != when]
+        if len(early) != 1 or not late:
+            raise LibertyError(f"refused: {name} has no falling arc of {out} under {when} and another one")
+        for other in late:
+            for row_early, row_late in zip(early[0]["delay"], other["delay"]):
+                if any(e >= l for e, l in zip(row_early, row_late)):
+                    raise LibertyError(f"refused: {name}'s {out} falls no sooner under {when} than under "
+                                       f"{other['when']}, so its delay path is swapped")
+
+
 def cell_lines(name, described, measured, lef):
+    check_early(name, described, measured)
     lines = [f"  cell ({name}) {{", f"    area : {number(area(name, lef))};"]
     leakage = measured["leakage"]
     lines.append(f"    cell_leakage_power : {number(sum(l['power'] for l in leakage) / len(leakage))};")
@@ -72,12 +89,25 @@ def cell_lines(name, described, measured, lef):
         lines += ["    leakage_power () {", f'      when : "{entry["when"]}";',
                   f"      value : {number(entry['power'])};", "    }"]
 
+    window = described.get("window")
     for pin in described["inputs"]:
         cap = measured["caps"][pin]
         lines += [f"    pin ({pin}) {{", "      direction : input;",
                   f"      capacitance : {number((cap['rise'] + cap['fall']) / 2)};",
                   f"      rise_capacitance : {number(cap['rise'])};",
-                  f"      fall_capacitance : {number(cap['fall'])};", "    }"]
+                  f"      fall_capacitance : {number(cap['fall'])};"]
+        if window and window["pin"] == pin:
+            found = measured.get("window")
+            if not found:
+                raise LibertyError(f"{name}: the window of {pin} was not characterised")
+            for kind in ("setup", "hold"):
+                lines += ["      timing () {", f'        related_pin : "{window["clock"]}";',
+                          f"        timing_type : non_seq_{kind}_falling;"]
+                for edge in ("rise", "fall"):
+                    lines += [f"        {edge}_constraint (scalar) {{",
+                              f'          values ("{number(found[kind][edge])}");', "        }"]
+                lines.append("      }")
+        lines.append("    }")
 
     for pin in described["outputs"]:
         lines += [f"    pin ({pin}) {{", "      direction : output;",
@@ -280,6 +310,16 @@ def index(node, name):
     return [float(v) for v in text[0].split(",")]
 
 
+def scalar(table_node):
+    """The value of a table on the predefined scalar template."""
+    if table_node["args"] != ["scalar"]:
+        raise LibertyError(f"table {table_node['type']} is not scalar")
+    rows = values(table_node["attrs"].get("values", []))
+    if len(rows) != 1 or len(rows[0]) != 1:
+        raise LibertyError(f"scalar table {table_node['type']} holds more than one value")
+    return rows[0][0]
+
+
 def entry(library, table_node, slew, load):
     """The value at an index point of a table, which must be on the template's grid."""
     name = table_node["args"][0]
@@ -316,10 +356,11 @@ def main(argv=None):
     parser.add_argument("--charz", default=str(CHARZ))
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--lef", default=str(LEF))
+    parser.add_argument("--corner", action="append")
     args = parser.parse_args(argv)
     try:
         described = charz.load_timing()
-        names = sorted(charz.corners())
+        names = args.corner or sorted(charz.corners())
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         for corner in names:

@@ -82,6 +82,25 @@ def module(library, cell, source_name):
     # a conditional path leaves other states without delay, so each gets a slowest default
     for (related, out), (rise, fall) in fallback.items():
         paths.append(f"    ifnone ({related} => {out}) = ({rise:.4f}, {fall:.4f});")
+
+    # the window of an input against the falling clock edge, at the longer of its edges
+    for pin in pins:
+        limits = {}
+        for timing in liberty.children(pin, "timing"):
+            kind = timing["attrs"].get("timing_type", "")
+            if kind not in ("non_seq_setup_falling", "non_seq_hold_falling"):
+                continue
+            values = [liberty.scalar(t) for edge in ("rise_constraint", "fall_constraint")
+                      for t in liberty.children(timing, edge)]
+            if not values:
+                raise VerilogError(f"{name}: {kind} of {pin['args'][0]} has no constraint")
+            limits[kind] = (timing["attrs"].get("related_pin"), max(values))
+        if limits:
+            if set(limits) != {"non_seq_setup_falling", "non_seq_hold_falling"}:
+                raise VerilogError(f"{name}: {pin['args'][0]} has a setup or a hold alone")
+            clock, setup = limits["non_seq_setup_falling"]
+            _, hold = limits["non_seq_hold_falling"]
+            paths.append(f"    $setuphold(negedge {clock}, {pin['args'][0]}, {setup:.4f}, {hold:.4f});")
     lines += ["", "  specify", *paths, "  endspecify", "", "endmodule", ""]
     return "\n".join(lines)
 
