@@ -292,7 +292,7 @@ the new value's rail fall first. The hold is the earliest change after the
 edge that leaves the late rail of the held value no earlier than its nominal
 time less 10 % of delta. Both are found by a bisection of ten ngspice runs on
 the extracted converter with 0.0966 ns edges and 4 fF on each rail. The
-figures below are read from the Liberty committed with commit {commit}, the
+figures below are read from the Liberty committed with commit 11e560a, the
 delays at 0.0966 ns and 0.004 pF. A negative setup means that A may still
 change after the edge.
 
