@@ -422,27 +422,27 @@ setup violation at every arrival. The decode bench's window cases stand in.
 ==============================
 
 The CPU time of each stage is kept against the budget in CPU-minutes. The
-figures below come from ``make test`` in a clean clone of commit abb87ce,
+figures below come from ``make test`` in a clean clone of commit aa5ca6b,
 run by ``.ci/run`` with an empty HOME on an 8-core machine, as printed by its
 stage lines. CPU time is user plus system time of the stage and its children.
 
 ==============================  ============  ===========  ===================
 stage                           wall (s)      CPU (s)      budget (CPU-min)
 ==============================  ============  ===========  ===================
-install and unit tests          48.6          53.6         5
-cell generation, LEF, pin       1.3           1.2          15
+install and unit tests          51.3          56.0         5
+cell generation, LEF, pin       1.4           1.3          15
 access and guard deck
-extraction and                  71.8          554.9        60
+extraction and                  237.1         1685.4       60
 characterisation
 block place, route and stream   not built     not built    5
-signoff checks of cells         24.1          85.3         45
-benches at both corners         not built     not built    120
-faults                          in signoff    in signoff   30
+signoff checks of cells,        184.4         685.5        45 + 120 + 30
+with the decode bench at both
+corners and the four faults
 ==============================  ============  ===========  ===================
 
-signoff runs the two tap_removed faults inside its own run, 6 s of its wall
-time in that run, so their time is part of the signoff row. The whole of
-``.ci/run`` took 2 min 31 s of wall time.
+signoff runs the decode bench and the faults inside its own run (78 s and
+105 s of its wall time in that run, partly side by side), so one row holds
+the three budgets. The whole of ``.ci/run`` took 8 min 0 s of wall time.
 
 The unit tests run ngspice for the coupling study of section 3, for a
 converter of two stages and for one grid point and one whole cycle of
