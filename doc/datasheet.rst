@@ -380,9 +380,9 @@ pairs, which drive the extracted ddpl_nand2_1 and ddpl_xor2_1 together, with
 a 10 ns clock. Cycle 0 is not judged, and cycles 1 to 4 carry the vectors 00,
 01, 10 and 11. Every rail's first fall through half swing is decoded, a
 signal being 1 when its plain rail falls first. The decoded values of the
-converters and of both gates are compared with the hand-written truth tables
-in ``cells/*.truth.toml``, and an iverilog run of the Verilog models on the
-same vectors is decoded and compared the same way. Two rails that fall within
+converters and of both gates are compared with the truth tables in
+``cells/*.truth.toml``, which no generated view feeds, and an iverilog run of
+the Verilog models on the same vectors is decoded and compared the same way. Two rails that fall within
 one 10 ps time step count as a mismatch.
 
 In a fifth cycle, further converters have A moved against the falling edge:

@@ -29,9 +29,9 @@ below is the run of ``make test`` that ``.ci/run`` makes.
        view. The Liberty writer refuses a converter whose arc under A is not
        the shorter one for Y.
      - The decode bench (signoff bench ``decode``) compares the order of
-       every rail with the hand-written truth tables of ddpl_nand2_1 and
-       ddpl_xor2_1 and with an iverilog run of the Verilog models, at both
-       corners in make test. signoff's faults check catches both
+       every rail with the truth tables of ddpl_nand2_1 and ddpl_xor2_1,
+       which no generated view feeds, and with an iverilog run of the
+       Verilog models, at both corners in make test. signoff's faults check catches both
        ``rails_swapped`` entries: ``rails_swapped_decode`` by spec decode and
        ``rails_swapped_liberty`` by the Liberty writer's refusal.
        ``tests/test_charz.py`` holds the refusal for swapped and for equal

@@ -17,6 +17,8 @@ CELLS  = ROOT / "cells" / "cells.toml"
 GDS    = ROOT / "build" / "gds"
 REPORT = ROOT / "build" / "guard" / "report.txt"
 
+# The kit's layer numbers are stated here apart from the drawer's, so that the
+# deck does not inherit an error of the drawer.
 LAYERS = {
     "Activ":      (1, 0),
     "GatPoly":    (5, 0),

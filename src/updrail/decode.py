@@ -47,7 +47,7 @@ class DecodeError(RuntimeError):
 # ---------------------------------------------------------------------------
 
 def truth(cell, cells=CELLS):
-    """A hand-written truth table: input names, output name and value per input vector."""
+    """A truth table kept apart from every view: input names, output name and value per input vector."""
     path = Path(cells) / f"{cell}.truth.toml"
     if not path.is_file():
         raise DecodeError(f"{path}: no truth table")
