@@ -142,13 +142,15 @@ def test_late_rail_just_past_the_hold_share_is_early():
 
 
 def test_study_delta_of_both_corners():
-    assert decode.study_delta({"process": "tt"}) > 0
-    assert decode.study_delta({"process": "ss"}) > decode.study_delta({"process": "tt"})
+    typ = {"process": "tt", "vdd": 1.2, "temp": 25.0}
+    slow = {"process": "ss", "vdd": 1.08, "temp": 125.0}
+    assert decode.study_delta(typ) > 0
+    assert decode.study_delta(slow) > decode.study_delta(typ)
 
 
 def test_study_report_missing_fails(tmp_path):
     with pytest.raises(decode.DecodeError, match="no delta study report"):
-        decode.study_delta({"process": "tt"}, report=tmp_path / "delta.txt")
+        decode.study_delta({"process": "tt", "vdd": 1.2, "temp": 25.0}, report=tmp_path / "delta.txt")
 
 
 @pytest.mark.parametrize("ratio, passes", [(0.79, False), (0.81, True), (1.24, True), (1.26, False)])
@@ -202,3 +204,8 @@ def test_corner_must_come_from_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(decode.DecodeError, match="not in the environment"):
         decode.corner_from_environment()
+
+
+def test_study_without_the_corner_column_fails():
+    with pytest.raises(decode.DecodeError, match="no column"):
+        decode.study_delta({"process": "tt", "vdd": 1.2, "temp": 85.0})

@@ -219,6 +219,11 @@ def corners(limits=LIMITS):
 # Decks
 # ---------------------------------------------------------------------------
 
+def ramp_length(slew):
+    """Full length of a straight ramp whose threshold-to-threshold time is slew."""
+    return slew / ((SLEW_HIGH - SLEW_LOW) / 100)
+
+
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
 
@@ -255,7 +260,7 @@ def instance(cell, ports):
 def arc_deck(cell, ports, description, run, slew, load, netlist, corner):
     """One arc at one grid point: precharge first for clocked cells, side inputs set, then the edge."""
     vdd = corner["vdd"]
-    length = slew / ((SLEW_HIGH - SLEW_LOW) / 100)
+    length = ramp_length(slew)
     related, out = run["related"], run["pin"]
     start = PRE_END + description["evaluation"] if run["clocked"] else 1.0
     stop = start + length + SETTLE
@@ -334,7 +339,7 @@ def leak_deck(cell, ports, description, state, netlist, corner):
     for pin in description["inputs"]:
         lines.append(f"V{pin} {pin} 0 {state[pin] * vdd:.6g}")
         sources.append(pin)
-    total = " + ".join(f"v({net})*i(V{'VDD' if net == 'VDD' else net})" for net in sources)
+    total = " + ".join(f"v({net})*i(V{net})" for net in sources)
     lines += [instance(cell, ports), "", ".control", "op", f"let power = -({total})", "print power",
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -401,7 +406,7 @@ def window_deck(cell, ports, description, netlist, corner, old, new, change):
     """A held at old, then changed to new at change ns from the clock's falling edge (50 % points)."""
     vdd = corner["vdd"]
     window = description["window"]
-    length = WINDOW_SLEW / ((SLEW_HIGH - SLEW_LOW) / 100)
+    length = ramp_length(WINDOW_SLEW)
     stop = CLOCK_AT + description["evaluation"]
     lines = header(cell, netlist, corner)
     for pin in description["inputs"]:

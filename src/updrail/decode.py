@@ -11,7 +11,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import charz, liberty, template
+from . import charz, delayline, liberty, template
 from .study_coupling import StudyError, kit_models, spiceinit
 from .study_delta import simulate
 
@@ -25,17 +25,13 @@ OUT       = ROOT / "build" / "decode"
 
 GATES    = ("ddpl_nand2_1", "ddpl_xor2_1")
 PERIOD   = 10.0
-EDGE     = charz.WINDOW_SLEW / ((charz.SLEW_HIGH - charz.SLEW_LOW) / 100)
+EDGE     = charz.ramp_length(charz.WINDOW_SLEW)
 LOAD     = 0.002
 MAX_STEP = 0.01
 MARGIN   = 0.025
 TIMEOUT  = 1200
-HOLD_SHARE  = 0.10
-STUDY_STAGES = 4
-STUDY_RANGE  = (0.8, 1.25)
-
-# study table columns of the two corners
-STUDY_POINT = {"tt": "tt 1.20V 25C", "ss": "ss 1.08V 125C"}
+HOLD_SHARE  = charz.HOLD_SHARE
+STUDY_RANGE = (0.8, 1.25)
 
 
 class DecodeError(RuntimeError):
@@ -170,7 +166,7 @@ def deck(header_text, netlists, cases, vdd):
         lines += [f"CREF{value} REF{value} 0 {charz.WINDOW_LOAD:g}p", f"CREF{value}N REF{value}_N 0 {charz.WINDOW_LOAD:g}p"]
     for case in cases:
         name = case["name"].upper()
-        t = fall_at + EDGE / 2 + case["change"] - EDGE / 2
+        t = fall_at + case["change"]
         points = [(0.0, case["old"] * vdd), (t, case["old"] * vdd), (t + EDGE, case["new"] * vdd),
                   (fall_at + PERIOD / 2, case["new"] * vdd), (fall_at + PERIOD / 2 + EDGE, case["old"] * vdd)]
         lines.append(charz.source(f"{name}_IN", points))
@@ -300,8 +296,9 @@ def judge_window(times, cases):
     return findings, notes
 
 
-def study_delta(corner, stages=STUDY_STAGES, report=STUDY):
-    """The converter study's delta for A = 0 at the corner's point, in s."""
+def study_delta(corner, stages=None, report=STUDY):
+    """The converter study's delta for A = 0 at the corner's point, in s, for the cell's stage count."""
+    stages = delayline.stage_count() if stages is None else stages
     path = Path(report)
     if not path.is_file():
         raise DecodeError(f"{path}: no delta study report")
@@ -312,8 +309,7 @@ def study_delta(corner, stages=STUDY_STAGES, report=STUDY):
     lines = text[text.index(marker):].splitlines()
     header = next(line for line in lines if line.startswith("stages"))
     columns = re.findall(r"\w+ [\d.]+V -?\d+C", header)
-    point = STUDY_POINT.get(corner["process"])
-    label = f"{point}" if point else None
+    label = f"{corner['process']} {corner['vdd']:.2f}V {corner['temp']:g}C"
     if label not in columns:
         raise DecodeError(f"{path}: no column for {label}")
     for line in lines:

@@ -13,8 +13,9 @@ ROOT   = template.ROOT
 OURS   = ROOT / "lib" / "updrail_{corner}.lib"
 REPORT = ROOT / "doc" / "kit_compare.txt"
 
-SLEW = 0.0966
-LOAD = 0.0234
+# a point of both grids: the second transition and the fourth load of the characteriser
+SLEW = charz.SLEWS[1]
+LOAD = charz.LOADS[3]
 
 # our cell, its data arc (input, output), the kit's cell, its arc and the kit's condition of it
 PAIRS = (("inv_2", ("A", "Y"), "sg13g2_inv_2", ("A", "Y"), None),

@@ -6,15 +6,15 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import liberty, template
+from . import charz, liberty, template
 
 ROOT   = template.ROOT
 SOURCE = ROOT / "build" / "lib" / "updrail_typ_1p20V_25C.lib"
 OUT    = ROOT / "build" / "verilog"
 
 # specify delays are the table entries at this input transition (ns) and load (pF)
-SLEW = 0.0966
-LOAD = 0.004
+SLEW = charz.SLEWS[1]
+LOAD = charz.LOADS[1]
 
 
 class VerilogError(ValueError):
