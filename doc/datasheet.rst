@@ -11,7 +11,7 @@ the project's klayout.db drawer and finished by its ring pass, which adds the
 rails, both guard rings, NWell, pSD, the boundary and the rail labels. Each
 cell passes signoff's drc, abutment, lvs, pex, lef and original checks and the
 project's guard deck (GR.1, GR.2, GR.3, RS.1 and KO.1) in the run named in
-section 11. No cell Metal2 lies within 0.36 um of a rail's centre line, so a
+section 12. No cell Metal2 lies within 0.36 um of a rail's centre line, so a
 supply via stack may be dropped anywhere along a rail.
 
 The cells' sizes are given below beside the kit's cells of the same function.
@@ -76,7 +76,7 @@ tap_1           drawer     a cell with no device, made by the ring pass alone
 The lclayout trial runs lclayout 0.0.18 with the project's technology file
 ``src/updrail/layout/lclayout_tech.py``, judges its layout and then applies the ring pass.
 Its verdicts are written to ``build/lclayout/report.txt``. The runs below were
-made on the 5.04 um row, on the same day as the run of section 11.
+made on the 5.04 um row, on the same day as the run of section 12.
 
 * ``make lclayout-0.29`` runs the trial with klayout 0.29.12 in a separate
   environment. lclayout placed and routed inv_2 in 3.5 s and ddpl_nand2_1 in
@@ -123,7 +123,7 @@ The rail Y stage lies in the left half of the cell and the rail Y_N stage in
 the right half. The two precharge devices share one VSS diffusion and the two
 headers one VDD diffusion. The guard deck measures the nearest diffusions of
 the two rails' precharged nodes as X and X_N in the PMOS band, 2.170 um apart,
-against the 1.00 um of the rail-node spacing, in the run named in section 11.
+against the 1.00 um of the rail-node spacing, in the run named in section 12.
 The figure equals the hand sum of the five gates and four diffusions between
 the two nodes, 5 x 0.13 um + 4 x 0.38 um = 2.17 um, and a unit test holds the
 two equal.
@@ -201,7 +201,7 @@ cycle.
 
 The guard deck measures the nearest diffusions of the two rails' precharged
 nodes as X and X_N in the PMOS band, 2.680 um apart, in the run named in
-section 11.
+section 12.
 
 The pins land on these Metal1 and Metal2 track crossings, as the pin access
 check of the build reports them.
@@ -256,7 +256,10 @@ in ``cells/cmos2ddpl_trim.spice`` and the rest of the converter in
 ``python3 -m updrail.circuits.delayline``, which writes the converter's
 schematic, and by the drawer, so the schematic and the layout follow one pair
 of parameters and neither is derived from the other. The library is set to
-3 stages and trim 8.
+3 stages and trim 8. The same command writes the converter's node list from
+``cells/cmos2ddpl_1.core.nodes.toml``, adding each stage output of the delay
+line but the last (``XDL.D1``, ``XDL.D2`` at 3 stages) to CLK_D as delay
+nodes, so the list follows the stage count.
 
 5.1 Layout
 ----------
@@ -293,7 +296,7 @@ CLK bar above and the CLK_D bar below, so a router reaches A through a stacked
 via from Metal3. The columns of CLK, Y and Y_N are open upwards.
 
 The cell passes signoff's drc, abutment, lvs, pex, lef, original and rebuilt
-checks in the run named in section 11. The guard deck measures the nearest
+checks in the run named in section 12. The guard deck measures the nearest
 diffusions of the two rails' precharged nodes as X and X_N, 5.890 um apart,
 because the input stage lies between the two drivers. ``tests/test_converters.py`` checks the
 channel's clearance of the inner columns for 2, 5 and 10 stages and the
@@ -393,7 +396,7 @@ states. ``updrail.models.liberty`` writes one library per corner to ``lib/`` and
 ``updrail.models.verilog`` writes the models to ``verilog/`` from the typical
 library, with the delays at 0.0966 ns and 0.004 pF. signoff's logic, liberty
 and arcs checks pass on the four cells at both corners in the run named in
-section 11. Each library states the supply in voltage_map groups, and every
+section 12. Each library states the supply in voltage_map groups, and every
 cell, tap_1 included, has pg_pin groups for VDD (primary_power) and VSS
 (primary_ground), to which every signal pin is related. signoff notes the converter's window arcs as not simulated, and
 the decode bench of section 7 judges them.
@@ -463,7 +466,7 @@ rail on time, and the third must make the late rail early. The bench prints
 compares delta of one converter with the delta study and fails when the ratio
 leaves 0.8 to 1.25.
 
-The table below gives the results of the run named in section 11.
+The table below gives the results of the run named in section 12.
 
 ======================================  ===============  =================
 figure                                  typ_1p20V_25C    slow_1p08V_125C
@@ -507,7 +510,7 @@ Simulation Results). Every cycle's output order is decoded against the
 truth table, and a mismatch fails the bench. The period is 4.9 ns, the
 shortest at which each phase holds its slow-corner events with 30 % to spare.
 
-The figures below come from the CI run named in section 11, with the converter at 3 stages and trim 8. The unbalanced rows give the worse of the two orders.
+The figures below come from the CI run named in section 12, with the converter at 3 stages and trim 8. The unbalanced rows give the worse of the two orders.
 
 ==================  ==========  =========  =========  ========  ========
 gate, corner        load        mean E     max - min  NED (%)   NSD (%)
@@ -563,7 +566,7 @@ cell's worst pair. The project row ``pin_coupling`` bounds the worst of all.
 Coupling to CLK and the supplies is the same in every cycle and is not
 judged.
 
-The worst pairs in the run named in section 11 are given below.
+The worst pairs in the run named in section 12 are given below.
 
 =============  =================  ============
 cell           worst pair         coupling (fF)
@@ -642,7 +645,7 @@ not judge antennas for a cell library, and check_antennas reads the antenna
 areas of the cells' LEF. The routed block passes signoff's routed check,
 which finds every row cell used as now drawn, no violation in the kit's
 KLayout DRC deck and 344 devices matched in LVS, in the run named in
-section 11.
+section 12.
 
 10.1 Block bench
 ----------------
@@ -665,7 +668,7 @@ holds its events with 30 % to spare at the slow corner. At a 20 ns period the
 slow corner's rails were back high 0.54 ns and every converter's delayed
 clock 1.73 ns after CLK rose, and the latest late port crossed half swing
 2.40 ns after CLK fell, so 1.3 x 2.40 ns gives 3.12 ns per phase. The
-results of the CI run named in section 11 are given below.
+results of the CI run named in section 12 are given below.
 
 ===========================  ===============  =================
 figure                       typ_1p20V_25C    slow_1p08V_125C
@@ -742,7 +745,7 @@ c1 and c2 comes three gates on, and 0 and 15, which make every converter
 rail the late rail once. They run in two ngspice runs, each with one
 unjudged cycle, at the block bench's 6.3 ns period. The specification's row
 block_margin requires a positive margin at tt and ss, each at -40 C and
-125 C. The figures below come from the CI run named in section 11, with the
+125 C. The figures below come from the CI run named in section 12, with the
 converter at 3 stages and trim 8.
 
 =========  =========  ===========  ==============  ================
@@ -781,7 +784,104 @@ one trim unit more makes it positive, so the fault lies within one unit of
 t_crit. It fails only at -40 C, the case that a delay line sized at the hot
 corner would miss, and block_margin catches it.
 
-11. Continuous integration time
+11. Critical charge
+===================
+
+The bench ``qcrit`` (``updrail.benches.qcrit``) finds how much charge upsets
+each precharged and delay node of cmos2ddpl_1, ddpl_nand2_1 and ddpl_xor2_1,
+as their node lists name them. It runs on the extracted cells at both
+corners. Each gate is fed by two extracted cmos2ddpl_1 whose CMOS inputs are
+held at one input vector, and each output rail drives one inv_2. A run starts
+from the operating point with CLK high, and CLK falls after 0.5 ns. Every
+listed node is struck at every input vector by a double-exponential current
+of 5 ps rise and 50 ps fall, which drives the node away from the level it
+holds at the strike time in an unstruck run of the same vector (charge into
+a low node, out of a high one).
+
+The strike time follows the node. A precharged node is struck 20 ps after
+every early rail of the cell, at its inputs and its output, has fallen below
+10 % of VDD, and a delay node as soon as CLK has fallen below 10 % of VDD.
+Both wait until the node lies within 10 % of VDD of a rail, so no node is
+struck while its own edge is still moving. Note that a late-side node then
+floats, while an early-side node has already switched and is held by the
+network that switched it.
+
+A strike is an upset when either output rail of the struck cell never falls,
+when the late rail falls first, or when the late rail's first crossing of
+half swing, glitches included, comes earlier than its unstruck crossing less
+10 % of delta, the two rails' separation in the unstruck run. The least
+upsetting charge of a case is found by a strike at Qmax = 40 fC and seven
+halvings of the bracket, which resolves it to 0.3125 fC. A case that 40 fC
+does not upset is printed as "no upset up to 40 fC" and is never counted as a
+charge. Each node keeps the least charge over its input vectors, with the
+vector that gave it, and the figure ``qcrit.least_fc`` is the least over every
+node, which the specification's row holds at 10 fC or more. The charge that
+each strike delivered is integrated from the current of a probe source in
+series, and a run fails when it differs from the requested charge by more
+than 2 %.
+
+The table below gives the least charge of every node in the CI run named in
+section 12, with the converter at 3 stages and trim 8. RS.1 is the spacing of the cell's two rails'
+precharged diffusions that the guard deck reports. The vector is that of the
+least charge at ss.
+
+==============  =======  ==========  ==========  ==========  =========  ========
+cell            node     kind        typ (fC)    slow (fC)   vector     RS.1
+                                                                        (um)
+==============  =======  ==========  ==========  ==========  =========  ========
+cmos2ddpl_1     X        precharged  16.875      12.188      A=0        5.890
+cmos2ddpl_1     Y        precharged  22.188      15.000      A=0        5.890
+cmos2ddpl_1     X_N      precharged  16.875      12.500      A=1        5.890
+cmos2ddpl_1     Y_N      precharged  21.875      15.000      A=1        5.890
+cmos2ddpl_1     CLK_D    delay       20.000      19.062      A=0        -
+cmos2ddpl_1     XDL.D1   delay       5.000       4.375       A=0        -
+cmos2ddpl_1     XDL.D2   delay       10.312      8.750       A=0        -
+ddpl_nand2_1    X        precharged  4.062       3.750       A=1 B=1    2.170
+ddpl_nand2_1    Y        precharged  24.688      16.875      A=1 B=1    2.170
+ddpl_nand2_1    X_N      precharged  3.750       3.438       A=0 B=0    2.170
+ddpl_nand2_1    Y_N      precharged  25.312      17.188      A=0 B=0    2.170
+ddpl_xor2_1     X        precharged  4.688       4.375       A=0 B=0    2.680
+ddpl_xor2_1     Y        precharged  26.250      17.812      A=1 B=1    2.680
+ddpl_xor2_1     X_N      precharged  5.000       4.375       A=0 B=1    2.680
+ddpl_xor2_1     Y_N      precharged  26.250      17.812      A=0 B=1    2.680
+==============  =======  ==========  ==========  ==========  =========  ========
+
+The least charge is 3.438 fC at ss and 3.750 fC at tt, both on X_N of
+ddpl_nand2_1, so the row misses and stands on the pending list. Every
+floating X and X_N of the two gates misses 10 fC at both corners, and so does
+the converter's first delay-line output XDL.D1 (and XDL.D2 at ss). A strike
+on a delay-line node advances CLK_D and with it the late rail, while the
+converter's own order survives, so only the late-rail rule catches it. The
+converter's X and X_N are held low through their series NMOS pair until CLK_D
+falls, which is why they withstand 12 fC or more, and the output rails, held
+by their inverters, withstand 15 fC or more. In every vector the early-side
+nodes have already switched at the strike time, and none of them was upset
+by 40 fC.
+
+The bench holds each floating X against the hand figure C x VDD / 2, with C
+read from the step that a 0.25 fC strike leaves on the node in the same
+bench. A node that pulls the step back from its peak by a fifth or more is
+held, not floating, and gets no hand figure (the converter's X and X_N). The
+bench fails when a ratio lies outside 0.5 to 2. In the run above C was
+4.25 to 5.29 fF and the ratio 1.355 to 1.592 at typ and 1.378 to 1.592 at
+slow. The bench's charge lies 1.36 to 1.59 times above C x VDD / 2, and that
+difference was not analysed further. The capacitances of the
+extracted ddpl_nand2_1 summed as in the energy bench's hand figure give
+5.76 fF on X and 5.27 fF on X_N, against 5.00 and 4.25 fF measured, because
+the zero-bias junction and full gate capacitance overstate the node at 0 V.
+
+The bench made 248 ngspice runs at each corner for its 46 cases (15 nodes at
+every vector), of which the 20 cases that 40 fC did not upset took one run
+each. Its CPU time in that run is given in section 12.
+
+The limits of this bench are these. It judges only the struck cell's own
+output rails. The MID node inside each delay stage and the converter's input
+stage (A_B, A_T) are not on the node list and are not struck, although a
+strike on them can also advance a rail. The cell's early inputs arrive at
+their converter's time, not delayed to the block's t_crit, so a late rail is
+judged against its own unstruck time, which is listed on the pending list.
+
+12. Continuous integration time
 ===============================
 
 The CPU time of each stage is kept against the budget in CPU-minutes. The

@@ -42,7 +42,17 @@ below is the run of ``make test`` that ``.ci/run`` makes.
      - high
      - Strikes drive a node away from its present level. A node not upset at
        the top of the range prints "no upset up to Qmax".
-     - Not built. The qcrit bench and its unit test will cover it (pending).
+     - The qcrit bench (``updrail.benches.qcrit``, signoff bench ``qcrit``)
+       reads each node's level at its strike time from an unstruck run of the
+       same input vector and drives it away from that level. A case that
+       40 fC does not upset is printed as "no upset up to 40 fC" and never
+       enters the least charge. ``tests/test_qcrit.py`` holds a node that
+       never upsets to that outcome after one run, a run in which no node
+       upsets to a failure, and a bisection whose bracket lies just above or
+       just below 10 fC to a met or missed target. In make test every early-side
+       case of both gates and the converter prints no upset, at both
+       corners. The hand check of each floating X against C x VDD / 2 is
+       given under DR-12.
    * - DR-3
      - Two 0.30 um side segments in a one-site cell leave a 0.18 um Activ gap.
      - medium
@@ -65,8 +75,13 @@ below is the run of ``make test`` that ``.ci/run`` makes.
        (rs_close) below the limit, and fails on a listed net that is absent
        (rs_absent_node), a garbled node list and a layout that does not match.
        signoff's spec rail_spacing passes on every cell in make test. The
-       qcrit bench, the second reader of the node lists, is not built
-       (pending under DR-2 and the qcrit row).
+       qcrit bench, the second reader of the node lists, fails when a listed
+       node is not a net of the extracted netlist
+       (``tests/test_qcrit.py``, test_listed_node_missing_from_the_netlist_fails).
+       The converter's node list is generated with its schematic and names
+       the delay line's stage outputs by their path (``XDL.D1``), which
+       ``tests/test_nodes.py`` and ``tests/test_delayline.py`` check for 1 to
+       5 stages.
    * - DR-5
      - A pitch rule measured from tap to tap misses a missing end tap.
      - medium
@@ -160,16 +175,23 @@ below is the run of ``make test`` that ``.ci/run`` makes.
      - ``cells/ddpl_nand2_1.spice`` has no keeper, and signoff's lvs matches
        the layout to it. The energy benches of ddpl_nand2_1 and
        ddpl_xor2_1 give NED at most 0.19 % and NSD at most 0.07 % at both
-       corners and both loads in make test. The qcrit bench is not built
-       (pending).
+       corners and both loads in make test. The qcrit bench strikes the
+       gates without keeper. Their floating X nodes upset at 3.4 to 5.0 fC,
+       and each is held against C x VDD / 2 from its capacitance, measured
+       with a 0.25 fC strike. The bench fails outside a factor of two, and the
+       ratios of the datasheet's run lie between 1.3 and 1.6. ``make hardening-study`` sizes the
+       capacitance on X and X_N of ddpl_nand2_1 that reaches 10 fC at ss and
+       its cost. No cell carries that capacitance yet, so the energy and
+       qcrit benches on the hardened sizing and block_margin at 20 ns wait
+       for it (pending, with the qcrit row listed as missed).
    * - DR-13
      - The benches did not fit the 60-minute CI.
      - high
      - The budget is kept in CPU-minutes per stage.
      - make test prints each stage's time, and the datasheet's budget table
        records them, the block's place, route and stream stage included.
-       The block bench prints its own ngspice CPU time at each corner. The
-       energy and qcrit benches do not exist yet and have no time (pending).
+       The block, energy and qcrit benches print their own ngspice CPU time
+       at each corner, and the datasheet gives them.
    * - DR-14
      - Delay-line steps up to 1.57 ns cannot place delta just below t_crit.
      - medium
@@ -200,9 +222,9 @@ below is the run of ``make test`` that ``.ci/run`` makes.
 =============================================
 
 The table below carries one row for each finding DR-16 to DR-20, which the
-review of the changed plan raised. None of the covering parts is built yet,
-so each row names the part that will cover the finding, and each finding
-stands on ``signoff/pending`` as ``plan:review:DR-n``.
+review of the changed plan raised. Where the covering part is not built yet,
+the row names that part, and the finding stands on ``signoff/pending`` as
+``plan:review:DR-n``.
 
 .. list-table::
    :header-rows: 1
@@ -220,8 +242,19 @@ stands on ``signoff/pending`` as ``plan:review:DR-n``.
      - high
      - Every late rail is judged by its first half-swing crossing, glitches
        included, against t_crit, also on nodes with no early inputs.
-     - Not built. The qcrit bench's upset criterion and its unit test of a
-       late rail that glitches before t_crit will cover it (pending).
+     - The qcrit bench judges both output rails of the struck cell by their
+       first half-swing crossing after CLK falls, glitches included. The
+       late rail falling before its unstruck time less 10 % of delta, the
+       wrong rail falling first, or a rail that never falls is an upset. The
+       converter's delay-line nodes (CLK_D and each stage output) are struck
+       just after CLK falls, and in make test they upset by bringing the late
+       rail down early while the converter's own order survives.
+       ``tests/test_qcrit.py`` holds a late rail that glitches through half
+       swing and recovers to an upset, a glitch that stays above half swing
+       to none, a late rail 5 ps either side of 10 % of delta, the wrong rail
+       first and a rail that never falls. The strike with early inputs
+       delayed to the block's t_crit is not built (pending as
+       ``plan:review:late_rail_strikes``).
    * - DR-17
      - A hold found by decoded order is about 0.2 ns, while a change of A
        after the early rail lets the late rail fall near 0.7 ns instead of
@@ -276,8 +309,9 @@ stands on ``signoff/pending`` as ``plan:review:DR-n``.
        stage is budgeted at 120 CPU-minutes.
      - The block bench runs at 6.3 ns, the shortest period at which each
        phase holds its slow-corner events with 30 % to spare (34.8 % in the
-       run named in the datasheet), and the datasheet gives its CPU time. The
-       energy and qcrit benches are not built (pending).
+       run named in the datasheet), and the datasheet gives its CPU time, and
+       those of the energy and qcrit benches. energy_adder2 is not built
+       (pending).
 
 3. Cases of the second review
 =============================
@@ -320,14 +354,17 @@ a project row of ``signoff/updrail.toml``, and its rule is given in section 4.
      - The qcrit strike window, from the falling CLK edge to the late event,
        misses output latches and flip-flop internals while CLK is high.
      - not built yet
-     - The qcrit bench is not built. Its rule is in section 4, and
-       ``plan:review:latch_strikes`` stands on pending.
+     - The qcrit bench strikes the group-1 cells, which have no latch. Its
+       rule is in section 4, and ``plan:review:latch_strikes`` stands on
+       pending.
    * - 4
      - A strike that advances a late rail before t_crit flips the next gate,
        yet the cell bench counts it as harmless.
-     - not built yet
-     - The qcrit bench is not built. Its rule is in section 4, and
-       ``plan:review:late_rail_strikes`` stands on pending.
+     - in part
+     - The qcrit bench counts a late rail that falls more than 10 % of delta
+       before its unstruck time as an upset, also when the cell's own order
+       survives (DR-16). The strike with the early inputs delayed to t_crit
+       is not built, and ``plan:review:late_rail_strikes`` stands on pending.
    * - 5
      - The converter's input window is absent from Liberty, so static timing
        passes blocks that decode wrongly.
@@ -437,4 +474,4 @@ the row names that part, and the finding stands on ``signoff/pending`` as
        partition, and the bench stage is raised to 160 CPU-minutes.
      - The datasheet gives the block bench's own ngspice CPU time at both
        corners, 20 cycles per corner with the four unjudged ones, about 3
-       CPU-minutes each. The energy and qcrit benches are not built (pending).
+       CPU-minutes each, and the energy and qcrit benches' own times.

@@ -407,7 +407,7 @@ def node_diffusions(layout, top, name, schematic_path, node_list, where, prefix=
     xref = lvs.xref()
     found = {}
     for node in node_list["nodes"]:
-        net = circuit.net_by_name(node)
+        net = circuit.net_by_name(nodes.flattened_name(node))
         layout_net = xref.other_net_for(net) if net is not None else None
         if layout_net is None:
             raise DeckError(f"{where}: listed node {prefix}{node} is not found in the layout")
@@ -983,7 +983,7 @@ def netlist_nodes(netlist, cell, cell_dir):
     except nodes.NodeError as error:
         raise DeckError(str(error)) from None
     known = {net.lower() for net in nets}
-    missing = [name for name in listed["nodes"] if name.lower() not in known]
+    missing = [name for name in listed["nodes"] if nodes.extracted_name(name) not in known]
     if missing:
         raise DeckError(f"{netlist}: listed nodes {', '.join(missing)} of {cell} are not nets of the extracted netlist")
     return sorted(listed["nodes"])

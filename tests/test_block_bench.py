@@ -313,7 +313,7 @@ def test_deck_holds_the_header_the_netlist_and_every_clock_edge():
 def test_probes_of_the_description_are_nets_of_the_netlist():
     probed = block.probes(description.load(block.DESCRIPTION, block.CELLS), CASES / "flat.spice")
     assert probed["ports"] == PROBED["ports"] and probed["order"] == PROBED["order"]
-    assert len(probed["inner"]) == 22 + 4 and "xconv_b1_clk_d" in probed["inner"]
+    assert len(probed["inner"]) == 22 + 12 and "xconv_b1_clk_d" in probed["inner"] and "xconv_a0_xdl_d2" in probed["inner"]
 
 
 def test_netlist_with_other_ports_fails(tmp_path):

@@ -3,10 +3,11 @@
 # ---------------------------------------------------------------------------
 
 import re
+import tomllib
 
 import pytest
 
-from updrail.circuits import delayline
+from updrail.circuits import delayline, nodes
 from updrail.circuits.delayline import DelayLineError
 
 
@@ -160,3 +161,55 @@ def test_stage_file_without_its_subcircuit_fails(tmp_path):
     stage.write_text(delayline.STAGE.read_text().replace("cmos2ddpl_stage", "nokit_stage"))
     with pytest.raises(DelayLineError, match="no subcircuit cmos2ddpl_stage"):
         delayline.netlist(2, stage=stage)
+
+
+# ---------------------------------------------------------------------------
+# Node list
+# ---------------------------------------------------------------------------
+
+def delay_nodes(text):
+    data = tomllib.loads(text)
+    return [n["name"] for n in data["node"] if n["kind"] == "delay"]
+
+
+@pytest.mark.parametrize("stages, expected", [(1, ["CLK_D"]), (2, ["CLK_D", "XDL.D1"]),
+                                              (3, ["CLK_D", "XDL.D1", "XDL.D2"])])
+def test_node_list_names_every_stage_output(stages, expected):
+    assert delay_nodes(delayline.node_list(stages)) == expected
+
+
+def test_committed_node_list_is_the_generated_one():
+    generated = delayline.node_list(delayline.stage_count())
+    assert (delayline.CELLS / "cmos2ddpl_1.nodes.toml").read_text() == generated
+
+
+@pytest.mark.parametrize("stages", [1, 2, 3, 5])
+def test_generated_node_list_matches_the_generated_schematic(stages, tmp_path):
+    (tmp_path / "cmos2ddpl_1.spice").write_text(delayline.netlist(stages, 2))
+    (tmp_path / "cmos2ddpl_1.nodes.toml").write_text(delayline.node_list(stages))
+    listed = nodes.load(tmp_path / "cmos2ddpl_1.nodes.toml", tmp_path / "cmos2ddpl_1.spice")
+    assert listed["nodes"][f"XDL.D{stages - 1}" if stages > 1 else "CLK_D"] == "CLK"
+
+
+def test_node_list_of_a_bad_count_is_refused():
+    with pytest.raises(DelayLineError):
+        delayline.node_list(0)
+
+
+def test_missing_core_node_list_fails(tmp_path):
+    with pytest.raises(DelayLineError, match="no readable node list"):
+        delayline.node_list(3, tmp_path / "absent.toml")
+
+
+def test_garbled_core_node_list_fails(tmp_path):
+    core = tmp_path / "core.toml"
+    core.write_text(delayline.CORE_NODES.read_text().replace("[[pair]]", "[[pair]"))
+    with pytest.raises(DelayLineError, match="no readable node list"):
+        delayline.node_list(3, core)
+
+
+def test_core_node_list_of_another_cell_fails(tmp_path):
+    core = tmp_path / "core.toml"
+    core.write_text(delayline.CORE_NODES.read_text().replace('cell = "cmos2ddpl_1"', 'cell = "nokit_conv"'))
+    with pytest.raises(DelayLineError, match="needs cell cmos2ddpl_1"):
+        delayline.node_list(3, core)

@@ -201,7 +201,7 @@ def probes(block, netlist):
             raise BlockBenchError(str(error)) from None
         for node in tomllib.loads(listed.read_text())["node"]:
             if node["kind"] == DELAYED:
-                delayed.append(f"x{instance.name}_{node['name']}".lower())
+                delayed.append(f"x{instance.name}_{nodes.extracted_name(node['name'])}".lower())
     inner = [rail.lower() for rail in block.rails] + sorted(delayed)
     lowered = {net.lower() for net in nets}
     absent = [net for net in inner if net not in lowered]

@@ -183,16 +183,22 @@ def inner_nodes(cell, netlist, kind, cells=CELLS):
     listed = Path(cells) / f"{cell}.nodes.toml"
     try:
         nodes.load(listed, Path(cells) / f"{cell}.spice")
-        ports, nets = nodes.subckt_nets(netlist, cell)
+        ports, _ = nodes.subckt_nets(netlist, cell)
     except nodes.NodeError as error:
         raise EnergyError(str(error)) from None
     names = [n["name"] for n in tomllib.loads(listed.read_text())["node"] if n["kind"] == kind]
     found = [n for n in names if n not in ports]
-    lowered = {net.lower() for net in nets}
-    absent = [n for n in found if n.lower() not in lowered]
+    tree = nodes.subckts(netlist)
+    probes = {n: nodes.probe_name(tree, cell, n) for n in found}
+    absent = [n for n, net in probes.items() if net is None]
     if absent:
         raise EnergyError(f"{netlist}: listed nodes {', '.join(absent)} are no nets of {cell}")
-    return [n.lower() for n in found]
+    return [probes[n] for n in found]
+
+
+def label(net):
+    """A probed net as part of a measurement's name, which takes no dot."""
+    return net.replace(".", "_")
 
 
 def kit_output(ports, cell):
@@ -277,7 +283,7 @@ def ddpl_deck(header_text, gate, netlists, ports, counts, values, vdd, probed, p
             lines.append(f".meas tran p_{node}_c{k} WHEN v(xg.{node})='{LOW}*vdd' FALL=1 {span}")
             lines.append(f".meas tran e_{node}_c{k} WHEN v(xg.{node})='{HIGH}*vdd' RISE=1 {late}")
         for node in probed["delay"]:
-            lines.append(f".meas tran p_{node}_c{k} WHEN v(xca.{node})='{HIGH}*vdd' RISE=1 {span}")
+            lines.append(f".meas tran p_{label(node)}_c{k} WHEN v(xca.{node})='{HIGH}*vdd' RISE=1 {span}")
     return "\n".join(lines + footer(stop, ["i(vgate)", "i(vconva)", "i(vconvb)"]))
 
 
@@ -289,7 +295,7 @@ def ddpl_names(values, probed):
             names += [f"t_{rail}_c{k}", f"p_{rail}_c{k}"]
         names += [f"e_y_c{k}", f"e_y_n_c{k}"]
         names += [f"{p}_{n}_c{k}" for n in probed["inner"] for p in ("p", "e")]
-        names += [f"p_{n}_c{k}" for n in probed["delay"]]
+        names += [f"p_{label(n)}_c{k}" for n in probed["delay"]]
     return tuple(names)
 
 
@@ -341,7 +347,7 @@ def judge_ddpl(figures, values, table, vdd, probed, step=MAX_STEP * 1e-9):
                 findings.append(f"cycle {k} (A={a} B={b}): {rail.upper()} decodes to {got[rail]}, "
                                 f"expected {expected[rail]}")
         precharge = [figures[f"p_{n}_c{k}"] for n in ("a", "a_n", "b", "b_n", "y", "y_n")]
-        precharge += [figures[f"p_{n}_c{k}"] for n in probed["inner"] + probed["delay"]]
+        precharge += [figures[f"p_{label(n)}_c{k}"] for n in probed["inner"] + probed["delay"]]
         evaluation = [figures[f"e_{n}_c{k}"] for n in ["y", "y_n"] + probed["inner"]]
         cycles[k] = {"energy": energy_fj(figures[f"q_gate_c{k}"], vdd),
                      "conva": energy_fj(figures[f"q_conva_c{k}"], vdd),

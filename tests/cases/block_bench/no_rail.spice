@@ -10,5 +10,7 @@ X3 d_p1 d_p1_n d_s1 d_s1_n sg13_lv_nmos w=0.5u l=0.13u
 X4 d_g1 d_g1_n d_g2 d_g2_n sg13_lv_nmos w=0.5u l=0.13u
 X5 d_c2 VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 X6 xconv_a0_clk_d xconv_b0_clk_d xconv_a1_clk_d xconv_b1_clk_d sg13_lv_nmos w=0.5u l=0.13u
+X7 xconv_a0_xdl_d1 xconv_b0_xdl_d1 xconv_a1_xdl_d1 xconv_b1_xdl_d1 sg13_lv_nmos w=0.5u l=0.13u
+X8 xconv_a0_xdl_d2 xconv_b0_xdl_d2 xconv_a1_xdl_d2 xconv_b1_xdl_d2 sg13_lv_nmos w=0.5u l=0.13u
 C0 d_a0 VSS 1e-15
 .ends adder2_core
