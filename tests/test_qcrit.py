@@ -404,3 +404,81 @@ def test_run_without_a_header_fails(tmp_path):
     with pytest.raises(qcrit.QcritError, match="no model header"):
         qcrit.run(tmp_path / "cmos2ddpl_1.spice", tmp_path / "header.spice", {"name": "typ", "vdd": VDD},
                   tmp_path / "out")
+
+
+# ---------------------------------------------------------------------------
+# Strike times from the unstruck run
+# ---------------------------------------------------------------------------
+
+def gate_waves(a_fall, a_n_fall, b_fall, b_n_fall, y_fall, y_n_fall):
+    """An unstruck gate run: CLK falling at 1 ns, every rail falling in 50 ps from the given time,
+    an inner node x low and floating, and a delay node high until 1.5 ns."""
+    t = np.linspace(0, 4e-9, 4001)
+    found = {"time": t, "v(clk)": ramp(t, 1.0e-9, 0.1e-9, VDD, 0.0)}
+    for rail, when in (("a", a_fall), ("a_n", a_n_fall), ("b", b_fall), ("b_n", b_n_fall), ("y", y_fall),
+                       ("y_n", y_n_fall)):
+        found[f"v({rail})"] = ramp(t, when, 0.05e-9, VDD, 0.0)
+    found["v(xg.x)"] = np.zeros_like(t)
+    found["v(xg.d1)"] = ramp(t, 1.5e-9, 0.05e-9, VDD, 0.0)
+    return found
+
+
+LISTED = [{"name": "X", "kind": "precharged", "net": "xg.x"}, {"name": "D1", "kind": "delay", "net": "xg.d1"}]
+
+
+@pytest.mark.parametrize("a_fall, b_fall", [(1.2e-9, 1.3e-9), (1.3e-9, 1.2e-9)])
+def test_precharged_strike_waits_for_the_latest_early_rail(a_fall, b_fall):
+    # A = 1 and B = 1: A and B are the early rails, Y_N the early output
+    found = gate_waves(a_fall, 2.2e-9, b_fall, 2.2e-9, 2.5e-9, 1.45e-9)
+    ref = qcrit.reference(found, "ddpl_nand2_1", LISTED, {"A": 1, "B": 1}, "y_n", VDD)
+    # the early output Y_N reaches 10 % of VDD 45 ps after 1.45 ns, the latest of the early rails
+    assert ref["strikes"]["X"][0] == pytest.approx(1.495e-9 + qcrit.MARGIN, abs=2e-12)
+    assert ref["strikes"]["X"][1] == 0 and ref["late"] == "y"
+
+
+def test_input_rail_settling_last_sets_the_strike_time():
+    found = gate_waves(1.6e-9, 2.6e-9, 1.2e-9, 2.2e-9, 2.9e-9, 1.45e-9)
+    ref = qcrit.reference(found, "ddpl_nand2_1", LISTED, {"A": 1, "B": 1}, "y_n", VDD)
+    assert ref["strikes"]["X"][0] == pytest.approx(1.645e-9 + qcrit.MARGIN, abs=2e-12)
+
+
+def test_delay_node_struck_once_clk_has_fallen():
+    found = gate_waves(1.2e-9, 2.2e-9, 1.2e-9, 2.2e-9, 2.5e-9, 1.45e-9)
+    ref = qcrit.reference(found, "ddpl_nand2_1", LISTED, {"A": 1, "B": 1}, "y_n", VDD)
+    # CLK reaches 10 % of VDD 90 ps into its 100 ps fall, and D1 is still high
+    assert ref["strikes"]["D1"] == (pytest.approx(1.09e-9, abs=2e-12), 1)
+
+
+def test_unstruck_run_with_the_wrong_early_rail_fails():
+    found = gate_waves(1.2e-9, 2.2e-9, 1.2e-9, 2.2e-9, 2.5e-9, 1.45e-9)
+    with pytest.raises(qcrit.QcritError, match="Y_N falls first"):
+        qcrit.reference(found, "ddpl_nand2_1", LISTED, {"A": 1, "B": 1}, "y", VDD)
+
+
+def test_node_without_a_strike_window_fails():
+    # X rises with the late input, so it never lies near a rail before the late rail's limit
+    found = gate_waves(1.2e-9, 2.2e-9, 1.2e-9, 2.2e-9, 2.5e-9, 1.45e-9)
+    t = found["time"]
+    found["v(xg.x)"] = np.interp(t, [0, 1.4e-9, 3e-9], [0.0, 0.3, 0.6])
+    with pytest.raises(qcrit.QcritError, match="no strike window"):
+        qcrit.reference(found, "ddpl_nand2_1", LISTED, {"A": 1, "B": 1}, "y_n", VDD)
+
+
+@pytest.mark.parametrize("level, settled", [(0.119, True), (0.121, False)])
+def test_settled_band_is_ten_percent_of_vdd(level, settled):
+    t = np.linspace(0, 1e-9, 101)
+    when, found = qcrit.settled(t, np.full_like(t, level), VDD, 0.0)
+    assert (when is not None) is settled
+
+
+@pytest.mark.parametrize("requested, refused", [(9.79, True), (9.81, False), (10.19, False), (10.21, True)])
+def test_delivered_charge_just_past_two_percent_is_refused(requested, refused):
+    t = np.linspace(0, 2e-9, 20001)
+    current = np.where(t >= 1e-9, 10e-15 / (qcrit.FALL - qcrit.RISE)
+                       * (np.exp(-(t - 1e-9) / qcrit.FALL) - np.exp(-(t - 1e-9) / qcrit.RISE)), 0.0)
+    found = {"time": t, "i(vstrike)": current}
+    if refused:
+        with pytest.raises(qcrit.QcritError, match="delivered"):
+            qcrit.check_charge(found, 1e-9, requested)
+    else:
+        qcrit.check_charge(found, 1e-9, requested)
