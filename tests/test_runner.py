@@ -184,3 +184,28 @@ def test_signoff_corner_fails_on_a_missing_or_garbled_value(monkeypatch, key, va
         monkeypatch.setenv(key, value)
     with pytest.raises(SimulationError, match="not in the environment"):
         runner.signoff_corner("temp")
+
+
+# ---------------------------------------------------------------------------
+# Waveform tables
+# ---------------------------------------------------------------------------
+
+def test_waveform_table_gives_each_named_column(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time v(a) i(vs)\n0 1.2 0\n1e-9 0.6 1e-6\n")
+    found = runner.read_table(path, ["v(a)", "i(vs)"])
+    assert list(found) == ["time", "v(a)", "i(vs)"] and found["i(vs)"][1] == 1e-6
+
+
+@pytest.mark.parametrize("text", ["", "time v(b)\n0 1\n1e-9 0\n", "time v(a)\n0 1\n1e-9 nan\n",
+                                  "time v(a)\n1e-9 1\n0 0\n", "time v(a)\n0 1\n"])
+def test_waveform_table_off_in_any_way_fails(tmp_path, text):
+    path = tmp_path / "waves.txt"
+    path.write_text(text)
+    with pytest.raises(SimulationError):
+        runner.read_table(path, ["v(a)"])
+
+
+def test_missing_waveform_table_fails(tmp_path):
+    with pytest.raises(SimulationError, match="no waveform table"):
+        runner.read_table(tmp_path / "waves.txt", ["v(a)"])

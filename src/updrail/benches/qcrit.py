@@ -17,7 +17,7 @@ import numpy as np
 from updrail import template
 from updrail.circuits import nodes, truth
 from updrail.sim import characterise
-from updrail.sim.runner import SimulationError, run_all, signoff_corner, spiceinit
+from updrail.sim.runner import SimulationError, read_table, run_all, signoff_corner, spiceinit
 
 ROOT      = template.ROOT
 CELLS     = ROOT / "cells"
@@ -153,24 +153,10 @@ def outcome(charge, qmax=QMAX):
 
 def read_waves(path, columns):
     """A wrdata table with one time column and the named vectors, each column checked."""
-    path = Path(path)
-    if not path.is_file():
-        raise QcritError(f"{path}: no waveform table")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise QcritError(f"{path}: empty waveform table")
-    header = lines[0].split()
-    if header != ["time"] + list(columns):
-        raise QcritError(f"{path}: columns {header} are not time and {list(columns)}")
     try:
-        data = np.array([[float(w) for w in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise QcritError(f"{path}: unreadable number ({error})") from None
-    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(header):
-        raise QcritError(f"{path}: {data.shape} values do not fill {len(header)} columns")
-    if not np.all(np.isfinite(data)) or not np.all(np.diff(data[:, 0]) > 0):
-        raise QcritError(f"{path}: a value is not finite or time does not rise")
-    return {name: data[:, k] for k, name in enumerate(header)}
+        return read_table(path, columns)
+    except SimulationError as error:
+        raise QcritError(str(error)) from None
 
 
 def first_fall(t, v, level, after):

@@ -10,6 +10,8 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from updrail import template
 
 CELLS   = template.ROOT / "cells"
@@ -109,6 +111,33 @@ def check_log(stdout, stderr):
     for line in (stdout + "\n" + stderr).splitlines():
         if FAULT.search(line):
             raise SimulationError(f"ngspice reported: {line.strip()}")
+
+
+# ---------------------------------------------------------------------------
+# Waveform tables
+# ---------------------------------------------------------------------------
+
+def read_table(path, columns):
+    """A wrdata table written with wr_singlescale and wr_vecnames: time and the named
+    vectors as numpy arrays, refused when a column, a number or the time order is off."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no waveform table")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise SimulationError(f"{path}: empty waveform table")
+    header = lines[0].split()
+    if header != ["time"] + list(columns):
+        raise SimulationError(f"{path}: columns {header} are not time and {list(columns)}")
+    try:
+        data = np.array([[float(w) for w in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise SimulationError(f"{path}: unreadable number ({error})") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(header):
+        raise SimulationError(f"{path}: {data.shape} values do not fill {len(header)} columns")
+    if not np.all(np.isfinite(data)) or not np.all(np.diff(data[:, 0]) > 0):
+        raise SimulationError(f"{path}: a value is not finite or time does not rise")
+    return {name: data[:, k] for k, name in enumerate(header)}
 
 
 # ---------------------------------------------------------------------------
