@@ -8,7 +8,7 @@ PY     := $(VENV)/bin/python
 STAGE   = /usr/bin/time -f "stage $(1): %e s wall, %U s user, %S s system"
 COMMA  := ,
 
-.PHONY: all views gds lef access guard lib block converter-block row-study trim-study delta-study margin-study kit-comparison lclayout lclayout-0.29 unit test signoff pending commit-views clean
+.PHONY: all views gds lef access guard lib block converter-block row-study trim-study delta-study margin-study hardening-study kit-comparison lclayout lclayout-0.29 unit test signoff pending commit-views clean
 
 all: views block
 	$(MAKE) guard
@@ -139,6 +139,12 @@ margin-study: $(VENV)/ready
 	        || echo "$$stages $$trim failed, see $$copy" >> build/margin/summary.txt; \
 	done
 	cat build/margin/summary.txt
+
+# capacitance on X and X_N of the extracted ddpl_nand2_1 that brings their critical
+# charge to the target at the slow corner, with its cost in delay, energy and area
+hardening-study: $(VENV)/ready
+	rm -rf build/hardening
+	$(PY) -m updrail.studies.hardening
 
 # the committed Liberty beside the kit's at one grid point
 kit-comparison: $(VENV)/ready
