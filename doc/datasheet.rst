@@ -881,6 +881,85 @@ strike on them can also advance a rail. The cell's early inputs arrive at
 their converter's time, not delayed to the block's t_crit, so a late rail is
 judged against its own unstruck time, which is listed on the pending list.
 
+11.1 Hardening study
+--------------------
+
+No keeper is used in a DDPL gate, so a stiffer X can only come from added
+capacitance. ``make hardening-study`` (``updrail.studies.hardening``) adds
+a capacitor from X and from X_N to VSS in the extracted ddpl_nand2_1 and
+runs the qcrit bench on both nodes at ss, 1.08 V and 125 C for 0 to 24 fF
+per node. It also measures the late rail's delay, runs the energy bench at a
+10 ns period, and estimates the area of the capacitance drawn as an
+sg13_lv_pmos gate on the node with its source, drain and bulk on VDD. The
+figures below come from the run that wrote ``doc/hardening.txt`` in commit
+edb4242.
+
+The least charge of each node against the added capacitance is given below.
+
+=========  ==========  ==========  ================
+C per      X (fC)      X_N (fC)    late rail
+node (fF)                          delay (ps)
+=========  ==========  ==========  ================
+0          3.750       3.438       217
+4          5.938       4.688       307
+8          7.500       5.000       391
+12         7.812       5.000       472
+16         7.500       5.000       550
+20         7.188       5.312       627
+24         7.188       5.312       702
+=========  ==========  ==========  ================
+
+No capacitance up to 24 fF brings either node to 10 fC. Without added
+capacitance a strike flips X through its output inverter's threshold. From
+4 fF on, the least upsetting charge lifts X only part of the way, and the
+late rail then falls more than 10 % of delta early when its late input
+arrives, because the pull-up starts from the lifted level. The capacitance
+slows the late rail in proportion, so the charge that such an advance needs
+levels off near 7.5 fC on X and 5 fC on X_N, whose pull-up has two PMOS in
+series. The node capacitance that the bench reads with its 0.25 fC strike
+grows by the added value (X from 5.04 to 29.30 fF), so the capacitors are on
+the nodes. The earlier estimate that 11 fF on X reaches 10.2 fC counted only
+a flip.
+
+The cost at 24 fF per node, the largest value tried, is given below against
+the gate without added capacitance.
+
+=====================================  ==========  ==========
+figure                                 0 fF        24 fF
+=====================================  ==========  ==========
+late rail delay, 125 C (ps)            217         702
+late rail delay, -40 C (ps)            224         762
+energy per cycle, balanced (fJ)        42.51       97.84
+NED / NSD, balanced (%)                0.174 /     0.085 /
+                                       0.069       0.034
+NED / NSD, unbalanced (%)              0.156 /     0.073 /
+                                       0.061       0.030
+cell area (um2), lower bound           33.87       55.64
+=====================================  ==========  ==========
+
+The capacitance is charged once in every cycle whatever the data, so NED and
+NSD fall while the energy grows by about 2.3 fJ per fF on each node. The
+PMOS gate capacitor gives 11.40 fF/um2 over 0 to VDD / 2, so 24 fF takes
+2.11 um2 of gate per node, at least 9 more sites with one gate 1 um wide on
+each node (contacts and spacing not counted).
+
+The hardened sizing does not fit the demonstrator's delta. Each gate of a
+path is slowed by about 0.5 ns, so adder2's five-gate t_crit would grow from
+0.99 ns to about 3.7 ns at -40 C, against a delta of 1.24 ns at 3 stages and
+trim 8, and no setting of the delta study reaches the 4.6 ns that 20 % of
+margin would then need. The 10 ns evaluation phase of the 20 ns period
+would still hold the converter's delay, delta and the hardened t_crit
+(5.1 ns at most). Note that a longer delta also widens the 10 % of delta by
+which a late rail may advance, so the levers left for a later design change
+are a stronger pull-up, a longer delta, and the advance rule itself. None of
+them was tried here.
+
+The qcrit bench's hand check compares the least charge with C x VDD / 2, the
+charge of a flip. On the hardened nodes the least charge comes from an
+advance and lies below half of it from 16 fF on, so the bench refuses those
+runs. That check must tell a flip from an advance before a hardened sizing
+is adopted, which stands with DR-12 on the pending list.
+
 12. Continuous integration time
 ===============================
 

@@ -179,11 +179,17 @@ below is the run of ``make test`` that ``.ci/run`` makes.
        gates without keeper. Their floating X nodes upset at 3.4 to 5.0 fC,
        and each is held against C x VDD / 2 from its capacitance, measured
        with a 0.25 fC strike. The bench fails outside a factor of two, and the
-       ratios of the datasheet's run lie between 1.3 and 1.6. ``make hardening-study`` sizes the
-       capacitance on X and X_N of ddpl_nand2_1 that reaches 10 fC at ss and
-       its cost. No cell carries that capacitance yet, so the energy and
-       qcrit benches on the hardened sizing and block_margin at 20 ns wait
-       for it (pending, with the qcrit row listed as missed).
+       ratios of the datasheet's run lie between 1.3 and 1.6.
+       ``make hardening-study`` adds 0 to 24 fF on X and X_N of ddpl_nand2_1
+       at ss and finds no value that reaches 10 fC (7.81 fC on X and 5.31 fC
+       on X_N at best), because a lifted node makes the late rail fall more
+       than 10 % of delta early, and 24 fF slows each gate by about 0.5 ns.
+       The failing case of this finding (11 fF reaching 10.2 fC) counted a
+       flip only. No cell is hardened, so the energy and qcrit benches on a
+       hardened sizing and block_margin at 20 ns wait for a later design
+       change (pending, with the qcrit row listed as missed).
+       ``tests/test_hardening.py`` holds the study's netlist edit, its
+       choice of capacitance and its reading of the delta study's report.
    * - DR-13
      - The benches did not fit the 60-minute CI.
      - high
