@@ -964,38 +964,44 @@ is adopted, which stands with DR-12 on the pending list.
 ===============================
 
 The CPU time of each stage is kept against the budget in CPU-minutes. The
-figures below come from ``make test`` in a clean clone of commit 75e27b0,
+figures below come from ``make test`` in a clean clone of commit a98e2a8,
 run by ``.ci/run`` with an empty HOME on an 8-core machine, as printed by its
 stage lines. CPU time is user plus system time of the stage and its children.
 
 ==============================  ============  ===========  ===================
 stage                           wall (s)      CPU (s)      budget (CPU-min)
 ==============================  ============  ===========  ===================
-install and unit tests          165.4         210.9        5
-cell generation, LEF, pin       3.2           3.1          15
+install and unit tests          135.9         179.5        5
+cell generation, LEF, pin       4.0           3.9          15
 access and guard deck
-extraction and                  328.2         2312.9       60
+extraction and                  258.6         1844.4       60
 characterisation
-block place, route and stream   66.9          113.2        5
-signoff checks of cells and     666.0         3318.8       45 + 160 + 30
+block place, route and stream   48.2          82.8         10
+signoff checks of cells and     615.8         3496.4       45 + 180 + 30
 block, with the benches at
 both corners and five faults
 ==============================  ============  ===========  ===================
 
 signoff runs the benches and the faults inside its own run, partly side by
 side, so one row holds the three budgets. The benches printed their own
-ngspice CPU time in that run as given below. The faults check took 294 s of
-signoff's wall time, and the whole of ``.ci/run`` took 20 min 38 s.
+ngspice CPU time in that run as given below. The faults check took 224 s of
+signoff's wall time, and the whole of ``.ci/run`` took 17 min 49 s.
 
 ===================  ==================================  =================
 bench                runs                                CPU (min)
 ===================  ==================================  =================
-block                4 runs of 5 cycles at each corner   3.45 + 3.58
-block_margin         2 runs of 3 cycles at each corner   1.05 + 0.92 +
-                     and temperature                     1.24 + 1.13
-energy_nand2         4 runs of 17 cycles at each corner  4.22 + 4.51
-energy_xor2          4 runs of 17 cycles at each corner  4.33 + 4.67
+block                4 runs of 5 cycles at each corner   2.38 + 2.71
+block_margin         2 runs of 3 cycles at each corner   0.80 + 0.72 +
+                     and temperature                     1.01 + 0.74
+energy_nand2         4 runs of 17 cycles at each corner  3.00 + 3.16
+energy_xor2          4 runs of 17 cycles at each corner  3.08 + 3.32
+qcrit                248 runs of one evaluation at       8.84 + 9.04
+                     each corner
 ===================  ==================================  =================
+
+The order of each sum is typ, then slow, and for block_margin -40 C before
+125 C at each corner. The qcrit bench's 17.9 CPU-minutes lie inside the
+estimate of about 47 in the budgets of the updrail architecture (section 9).
 
 The unit tests run ngspice for the coupling study of section 3, for a
 converter of two stages and for one grid point and one whole cycle of
