@@ -676,3 +676,9 @@ def test_unknown_upset_reason_fails():
 def test_upset_kind_refuses_a_late_delay_that_is_no_positive_figure():
     with pytest.raises(hs.HardeningError, match="no positive figure"):
         hs.upset_kind("Y_N falls 138 ps early, more than 10 % of delta", 0.0)
+
+
+@pytest.mark.parametrize("early_ps, kind", [(218, "flip"), (217, "advance")])
+def test_upset_kind_just_either_side_of_the_late_delay(early_ps, kind):
+    reason = f"Y_N falls {early_ps} ps early, more than 10 % of delta"
+    assert hs.upset_kind(reason, 217.0) == kind

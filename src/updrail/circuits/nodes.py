@@ -29,7 +29,7 @@ def subckts(schematic):
             if words[0][0] in "xX":
                 calls = [w for w in words[1:] if "=" not in w]
                 if calls:
-                    instances[words[0].upper()] = (calls[-1].lower(), calls[:-1])
+                    instances[words[0].upper()] = calls[-1].lower()
         found[match.group(1).lower()] = {"ports": ports, "nets": nets, "instances": instances}
     return found
 
@@ -77,9 +77,9 @@ def is_net(tree, cell, name):
     *path, net = name.split(".")
     found = tree[cell.lower()]
     for part in path:
-        if not part[:1] in "xX" or part.upper() not in found["instances"]:
+        if part[:1] not in ("x", "X") or part.upper() not in found["instances"]:
             return False
-        found = tree.get(found["instances"][part.upper()][0])
+        found = tree.get(found["instances"][part.upper()])
         if found is None:
             return False
     return net in found["nets"]
@@ -97,8 +97,10 @@ def load(path, schematic):
     cell = data.get("cell")
     if not isinstance(cell, str):
         raise NodeError(f"{path}: no cell name")
-    ports, _ = subckt_nets(schematic, cell)
     tree = subckts(schematic)
+    if cell.lower() not in tree:
+        raise NodeError(f"{schematic}: no subcircuit {cell}")
+    ports = tree[cell.lower()]["ports"]
     nodes = data.get("node", [])
     if not nodes:
         raise NodeError(f"{path}: no node listed")
