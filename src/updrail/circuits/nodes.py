@@ -24,12 +24,11 @@ def subckts(schematic):
             words = line.split()
             if not words or words[0].startswith("*"):
                 continue
+            calls = [w for w in words[1:] if "=" not in w]
             if words[0][0] in "xXmM":
-                nets.update(words[1:5])
-            if words[0][0] in "xX":
-                calls = [w for w in words[1:] if "=" not in w]
-                if calls:
-                    instances[words[0].upper()] = calls[-1].lower()
+                nets.update(calls[:-1])
+            if words[0][0] in "xX" and calls:
+                instances[words[0].upper()] = calls[-1].lower()
         found[match.group(1).lower()] = {"ports": ports, "nets": nets, "instances": instances}
     return found
 
