@@ -8,7 +8,7 @@ PY     := $(VENV)/bin/python
 STAGE   = /usr/bin/time -f "stage $(1): %e s wall, %U s user, %S s system"
 COMMA  := ,
 
-.PHONY: all views gds lef access guard lib block converter-block row-study trim-study delta-study margin-study hardening-study kit-comparison lclayout lclayout-0.29 unit test signoff pending commit-views clean
+.PHONY: all views gds lef access guard lib block converter-block row-study trim-study delta-study margin-study hardening-study dff-study kit-comparison lclayout lclayout-0.29 unit test signoff pending commit-views clean
 
 all: views block
 	$(MAKE) guard
@@ -145,6 +145,13 @@ margin-study: $(VENV)/ready
 hardening-study: $(VENV)/ready
 	rm -rf build/hardening
 	$(PY) -m updrail.studies.hardening
+
+# the flip-flop's three circuit forms as schematics at both corners, with D
+# from the extracted converter and inv_2 loads, and the chosen form
+dff-study: gds
+	signoff extract signoff/updrail.toml cmos2ddpl_1 inv_2
+	rm -rf build/dff
+	$(PY) -m updrail.studies.dff
 
 # the committed Liberty beside the kit's at one grid point
 kit-comparison: $(VENV)/ready

@@ -97,6 +97,11 @@ def converter(stages, trim=0, core=CORE, name="cmos2ddpl_1", inputs="A", input_s
         raise DelayLineError(f"inputs = {inputs!r} is not A or pair")
     if inputs == "pair" and input_supply:
         raise DelayLineError("a converter without input stage has no input supply")
+    if not re.fullmatch(r"[A-Za-z]\w*", name or ""):
+        raise DelayLineError(f"converter name {name!r} is no SPICE name")
+    if input_supply is not None and (not re.fullmatch(r"[A-Za-z]\w*", input_supply)
+                                     or input_supply in ("A", "CLK", "Y", "Y_N", "VDD", "VSS")):
+        raise DelayLineError(f"input supply {input_supply!r} is no new port name")
     body = _subckt(core, "cmos2ddpl_1")
     if not re.search(r"^XDL\s+CLK\s+CLK_D\s+VDD\s+VSS\s+cmos2ddpl_delay\s*$", body, re.M):
         raise DelayLineError(f"{core}: the converter does not instantiate cmos2ddpl_delay as XDL")

@@ -1,0 +1,546 @@
+# ---------------------------------------------------------------------------
+# test_dff_study.py  flip-flop study judgement, spreads, area and choice
+# ---------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from updrail.benches import energy
+from updrail.circuits import dff as circuit
+from updrail.studies import dff, dff_timing
+from updrail.studies.dff import DffStudyError
+
+VDD  = 1.2
+STEP = dff.MAX_STEP * 1e-9
+NS   = 1e-9
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+# ---------------------------------------------------------------------------
+# Sequence
+# ---------------------------------------------------------------------------
+
+# every transition exactly three times, 0 to 0 at cycles 1, 2, 3 and 1 to 1 at 9, 10, 11
+THREE_EACH = (0, 0, 0, 0, 1, 0, 1, 0, 1, 1, 1, 1, 0)
+
+# as above with one 0 to 0 left out, so it comes at cycles 1 and 2 only
+TWICE      = (0, 0, 0, 1, 0, 1, 0, 1, 1, 1, 1, 0)
+
+# 1 to 1 three times, always at an even cycle (4, 8, 12)
+EVEN_ONLY  = (0, 0, 0, 1, 1, 0, 0, 1, 1, 0, 0, 1, 1, 0)
+
+
+def test_committed_sequence_passes():
+    steps = dff.check_sequence(dff.VALUES)
+    assert len(steps) == len(dff.VALUES) - 1
+    assert steps[1] == (dff.VALUES[0], dff.VALUES[1])
+
+
+def test_three_of_each_transition_passes():
+    steps = dff.check_sequence(THREE_EACH)
+    for transition in dff.TRANSITIONS:
+        assert list(steps.values()).count(transition) == 3
+
+
+def test_transition_only_twice_fails():
+    with pytest.raises(DffStudyError, match="0 to 0 comes 2 times, fewer than 3"):
+        dff.check_sequence(TWICE)
+
+
+def test_least_count_is_the_argument():
+    dff.check_sequence(TWICE, least=2)
+    with pytest.raises(DffStudyError, match="fewer than 4"):
+        dff.check_sequence(THREE_EACH, least=4)
+
+
+def test_unchanged_transition_at_one_parity_fails():
+    with pytest.raises(DffStudyError, match="1 to 1 comes at one cycle parity only"):
+        dff.check_sequence(EVEN_ONLY)
+    dff.check_sequence(EVEN_ONLY, parity=False)
+
+
+@pytest.mark.parametrize("values", [(1, 0, 2, 1), (1, 0, -1), (0.5, 1), ("1", "0"), (1,), ()])
+def test_garbled_sequence_fails(values):
+    with pytest.raises(DffStudyError, match="is not at least two values of 0 and 1"):
+        dff.check_sequence(values)
+
+
+# ---------------------------------------------------------------------------
+# Decoding and levels
+# ---------------------------------------------------------------------------
+
+def test_true_rail_first_decodes_to_one():
+    assert dff.decoded(10 * NS, 10.2 * NS) == 1
+    assert dff.decoded(10.2 * NS, 10 * NS) == 0
+
+
+def test_tie_within_one_step_is_refused():
+    with pytest.raises(DffStudyError, match="within one step"):
+        dff.decoded(10 * NS, 10 * NS + 0.5 * STEP)
+    with pytest.raises(DffStudyError, match="within one step"):
+        dff.decoded(0.0, STEP)
+    with pytest.raises(DffStudyError, match="within one step"):
+        dff.decoded(STEP, 0.0)
+
+
+def test_just_past_one_step_is_accepted():
+    assert dff.decoded(0.0, 1.01 * STEP) == 1
+    assert dff.decoded(1.01 * STEP, 0.0) == 0
+
+
+@pytest.mark.parametrize("first, second", [(math.nan, 1 * NS), (1 * NS, math.inf), (-math.inf, 1 * NS)])
+def test_non_finite_rail_time_is_refused(first, second):
+    with pytest.raises(DffStudyError, match="not finite"):
+        dff.decoded(first, second)
+
+
+def test_level_limits():
+    high, low = 0.9 * VDD, 0.1 * VDD
+    assert dff.level(high + 0.001, VDD, VDD) == 1
+    assert dff.level(high - 0.001, VDD, VDD) is None
+    assert dff.level(0.0, low - 0.001, VDD) == 0
+    assert dff.level(0.0, low + 0.001, VDD) is None
+    assert dff.level(low - 0.01, high + 0.01, VDD) is None
+
+
+# ---------------------------------------------------------------------------
+# Judgement of one run
+# ---------------------------------------------------------------------------
+
+TWO_CYCLES = (1, 0, 1)
+
+
+def figures(values=TWO_CYCLES, vdd=VDD, period=5 * NS):
+    """A run that stores every value right: charges of 10 fC on each supply."""
+    found = {}
+    for k in range(1, len(values)):
+        rise, fall = k * period, k * period + period / 2
+        early, late = fall + 0.1 * NS, fall + 0.3 * NS
+        found |= {f"q_{part}_c{k}": -10e-15 for part in dff.PARTS}
+        found |= {f"clk_rise_c{k}": rise, f"clk_fall_c{k}": fall,
+                  f"r_d_c{k}": rise + 0.05 * NS, f"r_d_n_c{k}": rise + 0.06 * NS,
+                  f"t_m_c{k}": rise + 0.2 * NS, f"t_m_n_c{k}": rise + 0.35 * NS}
+        d = (early, late) if values[k] else (late, early)
+        q = (early, late) if values[k - 1] else (late, early)
+        found |= {f"t_d_c{k}": d[0], f"t_d_n_c{k}": d[1], f"t_q_c{k}": q[0], f"t_q_n_c{k}": q[1]}
+        found |= {f"qc_min_c{k}": values[k - 1] * vdd, f"qc_max_c{k}": values[k - 1] * vdd}
+        if k >= 2 and values[k - 1] != values[k - 2]:
+            found[f"t_qc_c{k}"] = rise + 0.4 * NS
+    return found
+
+
+def test_synthetic_figures_carry_the_deck_names():
+    assert set(figures()) == set(dff.names(TWO_CYCLES))
+
+
+def test_right_values_give_no_findings():
+    cycles, findings = dff.judge(figures(), TWO_CYCLES, VDD)
+    assert findings == []
+    assert [cycles[k]["step"] for k in (1, 2)] == [(1, 0), (0, 1)]
+    assert [(cycles[k]["d"], cycles[k]["q"], cycles[k]["qc"]) for k in (1, 2)] == [(0, 1, 1), (1, 0, 0)]
+
+
+def test_cycle_figures():
+    cycles, _ = dff.judge(figures(), TWO_CYCLES, VDD)
+    first, second = cycles[1], cycles[2]
+    assert first["energy"] == pytest.approx(len(dff.PARTS) * 12.0)
+    assert first["parts"]["latch"] == pytest.approx(12.0)
+    assert first["clk_q_ps"] == pytest.approx(100) and first["clk_q_late_ps"] == pytest.approx(300)
+    assert first["delta_ps"] == pytest.approx(200) and first["delta_f_ps"] == pytest.approx(150)
+    assert first["m_late_ps"] == pytest.approx(350) and first["d_rise_ps"] == pytest.approx(50)
+    assert first["clk_qc_ps"] is None and second["clk_qc_ps"] == pytest.approx(400)
+
+
+def test_swapped_q_gives_a_decode_finding():
+    found = figures()
+    found["t_q_c2"], found["t_q_n_c2"] = found["t_q_n_c2"], found["t_q_c2"]
+    _, findings = dff.judge(found, TWO_CYCLES, VDD)
+    assert findings == ["cycle 2: Q decodes to 1, D of the previous evaluation was 0"]
+
+
+def test_swapped_d_gives_a_decode_finding():
+    found = figures()
+    found["t_d_c1"], found["t_d_n_c1"] = found["t_d_n_c1"], found["t_d_c1"]
+    _, findings = dff.judge(found, TWO_CYCLES, VDD)
+    assert findings == ["cycle 1: D decodes to 1, the sequence holds 0"]
+
+
+def test_qc_at_mid_rail_gives_a_qc_finding():
+    found = figures()
+    found["qc_min_c1"] = found["qc_max_c1"] = VDD / 2
+    cycles, findings = dff.judge(found, TWO_CYCLES, VDD)
+    assert cycles[1]["qc"] is None
+    assert len(findings) == 1 and findings[0].startswith("cycle 1: QC shows neither level (0.600 to 0.600 V)")
+
+
+def test_tied_q_rails_are_refused():
+    found = figures()
+    found["t_q_n_c1"] = found["t_q_c1"]
+    with pytest.raises(DffStudyError, match="within one step"):
+        dff.judge(found, TWO_CYCLES, VDD)
+
+
+# The study reaches judge only after runner.measured has refused a missing name,
+# but judge is a public function and indexes the figures directly.
+def test_missing_measurement_is_refused():
+    found = figures()
+    del found["t_q_n_c2"]
+    with pytest.raises(DffStudyError):
+        dff.judge(found, TWO_CYCLES, VDD)
+
+
+def test_missing_measurement_raises():
+    found = figures()
+    del found["qc_max_c1"]
+    with pytest.raises(Exception):
+        dff.judge(found, TWO_CYCLES, VDD)
+
+
+# ---------------------------------------------------------------------------
+# Spreads
+# ---------------------------------------------------------------------------
+
+def cycles_of(*entries):
+    return {k: {"step": step, "energy": e} for k, (step, e) in enumerate(entries, start=1)}
+
+
+# E 00 = 10 and 14, 01 = 12, 11 = 11, 10 = 9 fJ
+SMALL = cycles_of(((0, 0), 10.0), ((0, 1), 12.0), ((1, 1), 11.0), ((1, 0), 9.0), ((0, 0), 14.0))
+
+
+def test_means_per_transition():
+    assert dff.per_transition(SMALL) == {(0, 0): 12.0, (0, 1): 12.0, (1, 0): 9.0, (1, 1): 11.0}
+
+
+def test_missing_transition_is_refused():
+    partial = {k: c for k, c in SMALL.items() if c["step"] != (1, 1)}
+    with pytest.raises(DffStudyError, match="no cycle judges 1 to 1"):
+        dff.per_transition(partial)
+    with pytest.raises(DffStudyError, match="no cycle judges 1 to 1"):
+        dff.spreads(partial)
+
+
+def test_spreads_by_hand():
+    found = dff.spreads(SMALL)
+    every, four = found["every"], found["transitions"]
+
+    # every cycle: 10 12 11 9 14, mean 11.2, variance 2.96
+    assert every["ned_pct"] == pytest.approx((14 - 9) / 14 * 100)
+    assert every["nsd_pct"] == pytest.approx(math.sqrt(2.96) / 11.2 * 100)
+    assert every["e_mean_fj"] == pytest.approx(11.2)
+
+    # transition means: 12 12 9 11, mean 11, variance 1.5
+    assert four["ned_pct"] == pytest.approx((12 - 9) / 12 * 100)
+    assert four["nsd_pct"] == pytest.approx(math.sqrt(1.5) / 11 * 100)
+    assert found["means"] == {"00": 12.0, "01": 12.0, "10": 9.0, "11": 11.0}
+
+
+def test_data_dependent_by_hand():
+    assert dff.data_dependent(SMALL) == pytest.approx((12 + 9) / 2 - (12 + 11) / 2)
+    changed = cycles_of(((0, 0), 10.0), ((0, 1), 16.0), ((1, 1), 12.0), ((1, 0), 14.0))
+    assert dff.data_dependent(changed) == pytest.approx(4.0)
+
+
+def test_greatest_in_both_orders():
+    low, high = {"ned_pct": 2.0}, {"ned_pct": 3.5}
+    assert dff.greatest({"a": low, "b": high}, "ned_pct") == ("b", 3.5)
+    assert dff.greatest({"b": high, "a": low}, "ned_pct") == ("b", 3.5)
+
+
+def test_greatest_tie_keeps_the_first():
+    assert dff.greatest({"a": {"x": 1.0}, "b": {"x": 1.0}}, "x") == ("a", 1.0)
+    assert dff.greatest({"b": {"x": 1.0}, "a": {"x": 1.0}}, "x") == ("b", 1.0)
+
+
+def test_greatest_of_nothing_is_refused():
+    with pytest.raises(DffStudyError, match="no entry"):
+        dff.greatest({}, "ned_pct")
+
+
+# ---------------------------------------------------------------------------
+# Flattened devices
+# ---------------------------------------------------------------------------
+
+TWO_LEVELS = """\
+* two-level netlist
+.subckt inner A Y VDD VSS
+XP  Y   A  VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XN1 Y   A  N1  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XN2 N1  A  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+.ends inner
+
+.subckt top IN OUT VDD VSS
+XA  IN  MID VDD VSS inner
+XB  MID OUT VDD VSS inner
+.ends top
+"""
+
+
+def test_flat_devices_map_ports_and_name_inner_nets(tmp_path):
+    found = dff.flat_devices(write(tmp_path / "two.spice", TWO_LEVELS), "top")
+    by_name = {d[0]: d[1:] for d in found}
+    assert sorted(by_name) == ["XA.XN1", "XA.XN2", "XA.XP", "XB.XN1", "XB.XN2", "XB.XP"]
+    assert by_name["XA.XP"][:4] == ("MID", "IN", "VDD", "sg13_lv_pmos")
+    assert by_name["XA.XN1"][:3] == ("MID", "IN", "XA.N1")
+    assert by_name["XB.XN2"][:3] == ("XB.N1", "MID", "VSS")
+    assert by_name["XB.XN1"][4] == pytest.approx({"w": 0.3e-6, "l": 0.13e-6, "ng": 1.0, "m": 1.0})
+
+
+def test_call_to_an_undefined_subcircuit_is_refused(tmp_path):
+    text = TWO_LEVELS.replace("XB  MID OUT VDD VSS inner", "XB  MID OUT VDD VSS outer")
+    with pytest.raises(DffStudyError, match="XB calls outer, which is neither a device nor defined"):
+        dff.flat_devices(write(tmp_path / "two.spice", text), "top")
+
+
+def test_port_count_mismatch_is_refused(tmp_path):
+    text = TWO_LEVELS.replace("XB  MID OUT VDD VSS inner", "XB  MID OUT VDD inner")
+    with pytest.raises(DffStudyError, match="XB gives 3 nets to inner, which has 4 ports"):
+        dff.flat_devices(write(tmp_path / "two.spice", text), "top")
+
+
+def test_missing_cell_is_refused(tmp_path):
+    with pytest.raises(DffStudyError, match="no subcircuit ddpl_dff_1"):
+        dff.flat_devices(write(tmp_path / "two.spice", TWO_LEVELS))
+
+
+def test_committed_forms_flatten():
+    counts = {form: len(dff.flat_devices(circuit.schematic_path(form))) for form in circuit.FORMS}
+    assert counts["paper"] < counts["complement"] and counts["paper"] < counts["reset"]
+
+
+# ---------------------------------------------------------------------------
+# Node capacitance
+# ---------------------------------------------------------------------------
+
+PER_AREA = 8e-15
+NMOS     = ("XN", "Y", "A", "VSS", "sg13_lv_nmos", {"w": 0.3e-6, "l": 0.13e-6})
+
+
+def test_gate_capacitance_by_hand():
+    assert dff.node_capacitance([NMOS], "A", PER_AREA) == pytest.approx(0.3 * 0.13 * PER_AREA)
+
+
+def test_diffusion_capacitance_by_hand():
+    bottom, side = energy.JUNCTION["sg13_lv_nmos"]
+    w = 0.3e-6
+    diffusion = w * 0.34e-6 * bottom + 2 * (w + 0.34e-6) * side
+    assert dff.node_capacitance([NMOS], "Y", PER_AREA) == pytest.approx(diffusion)
+    assert dff.node_capacitance([NMOS], "VSS", PER_AREA) == pytest.approx(diffusion)
+
+
+def test_diode_connected_device_counts_gate_and_drain():
+    bottom, side = energy.JUNCTION["sg13_lv_nmos"]
+    w = 0.3e-6
+    diode = ("XD", "A", "A", "VSS", "sg13_lv_nmos", {"w": w, "l": 0.13e-6})
+    expected = 0.3 * 0.13 * PER_AREA + w * 0.34e-6 * bottom + 2 * (w + 0.34e-6) * side
+    assert dff.node_capacitance([diode], "A", PER_AREA) == pytest.approx(expected)
+
+
+def test_unconnected_node_has_no_capacitance():
+    assert dff.node_capacitance([NMOS], "Z", PER_AREA) == 0.0
+
+
+def test_device_without_width_is_refused():
+    bare = ("XN", "Y", "A", "VSS", "sg13_lv_nmos", {"l": 0.13e-6})
+    with pytest.raises(DffStudyError, match="XN has no w or l"):
+        dff.node_capacitance([bare], "A", PER_AREA)
+
+
+def test_hand_figure_counts_each_pair_at_its_mean():
+    paper = circuit.schematic_path("paper")
+    figure, terms = dff.hand_figure(paper, PER_AREA, VDD, pairs={"QC": ("QC", None), "latch": ("MQ", "MQB")})
+    devices = dff.flat_devices(paper)
+    qc = dff.node_capacitance(devices, "QC", PER_AREA)
+    latch = dff.node_capacitance(devices, "MQ", PER_AREA) + dff.node_capacitance(devices, "MQB", PER_AREA)
+    assert terms == pytest.approx({"QC": qc / 2 * 1e15, "latch": latch / 2 * 1e15})
+    assert figure == pytest.approx((qc + latch) / 2 * 1e15 * VDD ** 2)
+
+
+def test_hand_figure_of_the_paper_form_takes_every_toggled_pair():
+    _, terms = dff.hand_figure(circuit.schematic_path("paper"), PER_AREA, VDD)
+    assert set(terms) == set(dff.TOGGLED)
+    assert all(value > 0 for value in terms.values())
+
+
+def test_hand_figure_refuses_a_node_that_is_no_net():
+    with pytest.raises(DffStudyError, match="node MQX of the master latch is no net"):
+        dff.hand_figure(circuit.schematic_path("paper"), PER_AREA, VDD, pairs={"master latch": ("MQ", "MQX")})
+
+
+# ---------------------------------------------------------------------------
+# Area
+# ---------------------------------------------------------------------------
+
+LEF = """\
+MACRO ddpl_nand2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 4.80 BY 3.78 ;
+  SITE CoreSite ;
+END ddpl_nand2_1
+"""
+
+
+def test_lef_sites(tmp_path):
+    assert dff.lef_sites(write(tmp_path / "cell.lef", LEF)) == 10
+
+
+def test_lef_without_size_is_refused(tmp_path):
+    text = LEF.replace("  SIZE 4.80 BY 3.78 ;\n", "")
+    with pytest.raises(DffStudyError, match="no SIZE line"):
+        dff.lef_sites(write(tmp_path / "cell.lef", text))
+
+
+def test_missing_lef_is_refused(tmp_path):
+    with pytest.raises(DffStudyError, match="no SIZE line"):
+        dff.lef_sites(tmp_path / "absent.lef")
+
+
+# ---------------------------------------------------------------------------
+# Assessment and choice
+# ---------------------------------------------------------------------------
+
+def form_runs(form, ned=(1.0, 1.0), nsd=(0.5, 0.5), findings=(), clk_q=300.0, energy_fj=50.0):
+    """One balanced, QC-open run per corner with its (tt, ss) NED and NSD."""
+    runs = {}
+    for corner, ned_pct, nsd_pct in zip(dff_timing.CORNERS, ned, nsd):
+        runs[dff.case_name(form, corner, "balanced", "open", 0)] = {
+            "form": form, "corner": corner, "load": "balanced", "qc": "open", "start": 0,
+            "findings": list(findings),
+            "spread": {"every": {"ned_pct": ned_pct, "nsd_pct": nsd_pct, "e_mean_fj": energy_fj}},
+            "cycles": {"1": {"clk_q_ps": clk_q}, "2": {"clk_q_ps": clk_q}}}
+    return runs
+
+
+def form_timing(delta_f=120.0, slave=60.0, delta=300.0, master=60.0):
+    separations = {"D": {}, "M": {}}
+    for corner in dff_timing.CORNERS:
+        for temp in dff_timing.TEMPS:
+            separations["D"].setdefault(corner, {})[str(temp)] = {
+                "least_ps": master, "delta_f_ps": delta_f, "delta_ps": delta}
+            separations["M"].setdefault(corner, {})[str(temp)] = {"least_ps": slave}
+    return {"separations": separations, "hold": {corner: {"ps": 50.0} for corner in dff_timing.CORNERS}}
+
+
+def result_of(*forms):
+    """forms: (name, run options, timing options, sites)."""
+    result = {"forms": [], "runs": {}, "timing": {"forms": {}}, "area": {}}
+    for name, runs, timing, sites in forms:
+        result["forms"].append(name)
+        result["runs"] |= form_runs(name, **runs)
+        result["timing"]["forms"][name] = form_timing(**timing)
+        result["area"][name] = {"devices": sites, "sites": sites}
+    return result
+
+
+def one_form(runs=None, timing=None):
+    return result_of(("paper", runs or {}, timing or {}, 40))
+
+
+def test_clean_form_meets_the_rows():
+    assert dff.assess(one_form(), "paper") == []
+
+
+def test_ned_just_past_the_limit_fails():
+    reasons = dff.assess(one_form({"ned": (1.0, 3.01)}), "paper")
+    assert reasons == ["NED 3.01 % at ss (paper_ss_balanced_qcopen_s0) above 3 %"]
+
+
+def test_ned_just_under_the_limit_passes():
+    assert dff.assess(one_form({"ned": (2.99, 2.99)}), "paper") == []
+
+
+def test_nsd_just_past_the_limit_fails():
+    reasons = dff.assess(one_form({"nsd": (1.01, 0.5)}), "paper")
+    assert reasons == ["NSD 1.01 % at tt (paper_tt_balanced_qcopen_s0) above 1 %"]
+
+
+def test_nsd_just_under_the_limit_passes():
+    assert dff.assess(one_form({"nsd": (0.99, 0.99)}), "paper") == []
+
+
+@pytest.mark.parametrize("order", [(("balanced", 2.0), ("heavy_q", 3.01)), (("heavy_q", 3.01), ("balanced", 2.0))])
+def test_worst_run_of_a_corner_is_judged_in_both_orders(order):
+    result = one_form()
+    for name in [name for name in result["runs"] if "_tt_" in name]:
+        del result["runs"][name]
+    for load, ned in order:
+        name = dff.case_name("paper", "tt", load, "open", 0)
+        result["runs"][name] = {"form": "paper", "corner": "tt", "load": load, "qc": "open", "start": 0,
+                                "findings": [], "spread": {"every": {"ned_pct": ned, "nsd_pct": 0.5}}}
+    assert dff.worst_spread(result, "paper", "tt")["ned"] == ("paper_tt_heavy_q_qcopen_s0", 3.01)
+    assert len(dff.assess(result, "paper")) == 1
+
+
+def test_delta_f_just_below_the_slave_separation_fails():
+    reasons = dff.assess(one_form(timing={"delta_f": 59.9, "slave": 60.0}), "paper")
+    assert len(reasons) == len(dff_timing.CORNERS) * len(dff_timing.TEMPS)
+    assert all(reason.startswith("delta_f 60 ps at ") and "slave's least resolved separation 60 ps" in reason
+               for reason in reasons)
+
+
+def test_delta_f_equal_to_the_slave_separation_fails():
+    assert dff.assess(one_form(timing={"delta_f": 60.0, "slave": 60.0}), "paper")
+
+
+def test_delta_f_just_above_the_slave_separation_passes():
+    assert dff.assess(one_form(timing={"delta_f": 60.1, "slave": 60.0}), "paper") == []
+
+
+def test_delta_just_below_the_master_separation_fails():
+    reasons = dff.assess(one_form(timing={"delta": 59.9, "master": 60.0}), "paper")
+    assert reasons and all("master's least resolved separation" in reason for reason in reasons)
+    assert dff.assess(one_form(timing={"delta": 60.1, "master": 60.0}), "paper") == []
+
+
+def test_findings_keep_a_form_from_meeting():
+    reasons = dff.assess(one_form({"findings": ["cycle 3: Q decodes to 1, D of the previous evaluation was 0"]}),
+                         "paper")
+    assert reasons == [f"{len(dff_timing.CORNERS)} decode or QC mismatches"]
+
+
+def test_form_without_runs_at_a_corner_is_refused():
+    result = one_form()
+    del result["runs"][dff.case_name("paper", "ss", "balanced", "open", 0)]
+    with pytest.raises(DffStudyError, match="no run of paper at ss"):
+        dff.assess(result, "paper")
+
+
+CHEAP  = ("paper", {"clk_q": 300.0, "energy_fj": 50.0}, {}, 40)
+COSTLY = ("reset", {"clk_q": 320.0, "energy_fj": 60.0}, {}, 55)
+
+
+@pytest.mark.parametrize("forms", [(CHEAP, COSTLY), (COSTLY, CHEAP)])
+def test_cheaper_meeting_form_is_chosen(forms):
+    choice = dff.choose(result_of(*forms))
+    assert choice["form"] == "paper" and choice["meets"] is True
+    assert choice["score"]["paper"] == pytest.approx(3.0)
+    assert choice["score"]["reset"] == pytest.approx(55 / 40 + 320 / 300 + 60 / 50)
+
+
+CHEAP_FAILING = ("paper", {"ned": (3.01, 1.0), "clk_q": 300.0, "energy_fj": 50.0}, {}, 40)
+
+
+@pytest.mark.parametrize("forms", [(CHEAP_FAILING, COSTLY), (COSTLY, CHEAP_FAILING)])
+def test_meeting_form_is_chosen_over_a_cheaper_failing_one(forms):
+    choice = dff.choose(result_of(*forms))
+    assert choice["form"] == "reset" and choice["meets"] is True
+    assert list(choice["score"]) == ["reset"]
+
+
+# worst NED over the corners: paper 5.0 (tt), reset 6.0 (ss) although reset is lower at tt
+LEAST_WORST = ("paper", {"ned": (5.0, 3.5)}, {}, 40)
+MORE_WORST  = ("reset", {"ned": (4.0, 6.0)}, {}, 55)
+
+
+@pytest.mark.parametrize("forms", [(LEAST_WORST, MORE_WORST), (MORE_WORST, LEAST_WORST)])
+def test_least_worst_ned_is_chosen_when_none_meets(forms):
+    choice = dff.choose(result_of(*forms))
+    assert choice["form"] == "paper" and choice["meets"] is False
+    assert choice["score"] == {"paper": 5.0, "reset": 6.0}
+    assert choice["costs"] == {}
