@@ -577,6 +577,45 @@ def hand_verdict(result, band=HAND_BAND):
 # Report
 # ---------------------------------------------------------------------------
 
+FORM_TEXT = {
+    "paper": [
+        "Master arbiter on D and D_N, enabled while CLK is low, sets or clears a NAND SR latch (MQ).",
+        "The internal converter, clocked by CLKB (CLK inverted) through a delta_f line, re-encodes MQ",
+        "on M and M_N while CLK is high. The slave arbiter on M and M_N, enabled while CLKB is low,",
+        "writes the slave latch (SQ). QC is SQ through an inverter. The output converter, clocked by",
+        "CLK through the library's delay line, drives Q and Q_N from SQ in the next evaluation. Each",
+        "arbiter's first falling rail charges its branch node through a CLK-gated header and a PMOS",
+        "cut off once both rails are low (a NOR of the rails, standing for the paper's XNOR), and",
+        "cross-coupled NMOS hold the other branch low. The latches, both converters' input stages and",
+        "QC toggle only when the stored value changes.",
+    ],
+    "reset": [
+        "The arbiters are the paper's. Each latch is replaced by a pair of NAND SR latches, one set",
+        "by each arbiter output and both cleared once both rails of the converter that reads them",
+        "have fallen (the master pair by NOR(M, M_N), the slave pair by NOR(Q, Q_N)), so each pair",
+        "sets one latch and clears one in every cycle. Both converters take the pair's two outputs",
+        "as A_T and A_B and have no input stage. QC is held in a latch of its own written by the",
+        "slave arbiter, and a complement QC latch, written through a parity crossing, toggles",
+        "exactly when QC's latch does not, with its own dummy QC inverter.",
+    ],
+    "complement": [
+        "The paper's form with a complement latch beside the master and the slave latch. Each",
+        "complement is written by its arbiter's outputs crossed by a parity bit that toggles once in",
+        "every cycle, so it stores the value XOR the parity and toggles exactly when its main latch",
+        "does not. A matched stage on each complement (the converter's input stage and the rail",
+        "gates it drives) and a dummy QC inverter switch when the converters' input stages and QC do",
+        "not.",
+    ],
+}
+
+PARITY_TEXT = [
+    "The parity of the reset and complement forms is a pair of transmission-gate latches, PM",
+    "written from PS inverted while NOR(M, M_N) is high and PS from PM while NOR(Q, Q_N) is high.",
+    "These windows never overlap, and each latch changes only while the arbiter that its",
+    "crossing serves holds both outputs high. The parity is only toggled, so its start state is",
+    "set by .ic and both start states are run.",
+]
+
 def report(result):
     choice = choose(result)
     forms = result["forms"]
@@ -590,7 +629,11 @@ def report(result):
              f"# {result['energy_runs']} energy runs and {result['timing']['runs']} timing runs, "
              f"{result['cpu_seconds'] / 60:.1f} CPU-min, {result['wall_seconds'] / 60:.1f} min wall.", ""]
 
-    lines += ["1. Forms", "", "The forms are compared by device count and an estimated width.", "",
+    lines += ["1. Forms", ""]
+    for form in forms:
+        lines += [f"{form}:"] + ["  " + line for line in FORM_TEXT[form]] + [""]
+    lines += PARITY_TEXT + [""]
+    lines += ["The forms are compared by device count and an estimated width.", "",
               f"{'form':<12}{'devices':>8}{'sites':>7}   estimate at {result['sites_per_device']:.3f} sites per device of the drawn DDPL cells"]
     for form in forms:
         lines.append(f"{form:<12}{result['area'][form]['devices']:>8}{result['area'][form]['sites']:>7}")
@@ -702,9 +745,18 @@ def main(argv=None):
     parser.add_argument("--report", default=str(REPORT))
     parser.add_argument("--jobs", type=int, default=JOBS)
     parser.add_argument("--forms", nargs="+", default=list(dff.FORMS), choices=dff.FORMS)
+    parser.add_argument("--from-results", action="store_true",
+                        help="write the report again from the results of an earlier run in --out")
     args = parser.parse_args(argv)
     try:
-        result = study(args.out, tuple(args.forms), args.jobs)
+        if args.from_results:
+            path = Path(args.out) / RESULTS
+            try:
+                result = json.loads(path.read_text())
+            except (OSError, json.JSONDecodeError) as error:
+                raise DffStudyError(f"{path}: no readable results ({error})") from None
+        else:
+            result = study(args.out, tuple(args.forms), args.jobs)
         lines, choice = report(result)
     except (DffStudyError, dff.DffError, dff_timing.DffTimingError, energy.EnergyError, SimulationError,
             OSError) as error:
