@@ -8,6 +8,7 @@ import math
 import re
 import resource
 import statistics
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -446,6 +447,18 @@ def cycles_of(run):
     return {int(k): dict(c, step=tuple(c["step"])) for k, c in run["cycles"].items()}
 
 
+def commit():
+    """The checkout's commit, so the report names the run."""
+    try:
+        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise DffStudyError(f"git cannot name the commit ({error})") from None
+    if done.returncode != 0 or not done.stdout.strip():
+        raise DffStudyError(f"git cannot name the commit: {done.stderr.strip()}")
+    return done.stdout.strip()
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -470,7 +483,7 @@ def study(out=RUN, forms=dff.FORMS, jobs=JOBS, ngspice="ngspice", extracted=EXTR
         count_devices = len(flat_devices(dff.schematic_path(form)))
         area[form] = {"devices": count_devices, "sites": math.ceil(count_devices * ratio)}
 
-    result = {"forms": list(forms), "values": list(VALUES), "runs": runs, "timing": timing,
+    result = {"commit": commit(), "forms": list(forms), "values": list(VALUES), "runs": runs, "timing": timing,
               "hand": {"figure_fj": hand, "terms_ff": terms, "measured_fj": measured, "per_area": per_area},
               "area": area, "sites_per_device": ratio, "energy_runs": count,
               "cpu_seconds": cpu_seconds() - cpu, "wall_seconds": time.monotonic() - started,
@@ -620,11 +633,14 @@ def report(result):
     choice = choose(result)
     forms = result["forms"]
     fast, delta = result["fast"], result["delta"]
+    stages = lambda n: f"{n} stage{'' if n == 1 else 's'}"
     lines = [f"# ddpl_dff_1 circuit study, written by updrail.studies.dff (make dff-study); do not edit",
+             f"# Run at commit {result.get('commit', 'not recorded')}"
+             + (", report written again from its results by --from-results." if result.get("rewritten") else "."),
              f"# Schematics of {', '.join(forms)} at tt (1.2 V, 25 C) and ss (1.08 V, 125 C), period {result['period_ns']:g} ns,",
              f"# D and D_N from the extracted cmos2ddpl_1 on its own supply, inv_2 loads on their own supply.",
-             f"# delta_f is the internal converter's line at {fast[0]} stages trim {fast[1]}, delta the output converter's at "
-             f"{delta[0]} stages trim {delta[1]}.",
+             f"# delta_f is the internal converter's line at {stages(fast[0])} trim {fast[1]}, delta the output "
+             f"converter's at {stages(delta[0])} trim {delta[1]}.",
              f"# Sequence {' '.join(map(str, result['values']))}: cycle 0 writes and is not judged.",
              f"# {result['energy_runs']} energy runs and {result['timing']['runs']} timing runs, "
              f"{result['cpu_seconds'] / 60:.1f} CPU-min, {result['wall_seconds'] / 60:.1f} min wall.", ""]
@@ -755,6 +771,7 @@ def main(argv=None):
                 result = json.loads(path.read_text())
             except (OSError, json.JSONDecodeError) as error:
                 raise DffStudyError(f"{path}: no readable results ({error})") from None
+            result["rewritten"] = True
         else:
             result = study(args.out, tuple(args.forms), args.jobs)
         lines, choice = report(result)
