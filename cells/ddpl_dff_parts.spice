@@ -59,13 +59,16 @@ XP    Y    A    VDD  VDD  sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 XN    Y    A    VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 .ends ddpl_dff_clkinv
 
-* NOR of two rails: Y high once both have fallen
-.subckt ddpl_dff_nor2 A B Y VDD VSS
+* NOR of two rails and the clock: Y high once both rails have fallen while
+* CLK is low, and low again at the CLK rise whatever loads slow the rails
+.subckt ddpl_dff_nor3 A B C Y VDD VSS
 XPA   P1   A    VDD  VDD  sg13_lv_pmos w=1.0u  l=0.13u ng=1 m=1
-XPB   Y    B    P1   VDD  sg13_lv_pmos w=1.0u  l=0.13u ng=1 m=1
+XPB   P2   B    P1   VDD  sg13_lv_pmos w=1.0u  l=0.13u ng=1 m=1
+XPC   Y    C    P2   VDD  sg13_lv_pmos w=1.0u  l=0.13u ng=1 m=1
 XNA   Y    A    VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1
 XNB   Y    B    VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1
-.ends ddpl_dff_nor2
+XNC   Y    C    VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1
+.ends ddpl_dff_nor3
 
 * Stage matched to a converter's input stage and the rail gates it drives,
 * switched by a complement latch when the converter's own stage is not.
@@ -94,7 +97,8 @@ XPRS  CR_N PN   S_N  VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 m=1
 .ends ddpl_dff_swap
 
 * Parity that toggles once in every cycle: PM takes !PS while EM is high,
-* and PS takes PM while EQ is high. EM and EQ never overlap.
+* and PS takes PM while EQ is high. EM is high only while CLK is high and EQ
+* only while CLK is low, so the windows never overlap.
 .subckt ddpl_dff_parity EM EQ PM PMN PS PSN VDD VSS
 
 * phase complements

@@ -285,7 +285,7 @@ def test_split_supplies_reach_their_parts(form):
         subckt = words[-1]
         if subckt == "ddpl_dff_latch" or subckt == "ddpl_dff_parity":
             assert words[-3:-1] == ["VDD_LATCH", "VSS"], line
-        elif words[0] in ("XQC", "XQD"):
+        elif words[0] in ("XQC", "XQD", "XQM", "XQE"):
             assert words[-3:-1] == ["VDD_QC", "VSS"], line
         elif subckt in (dff.FAST, dff.OUTPUT) and form != "reset":
             assert words[-4:-1] == ["VDD", "VSS", "VDD_INPUT"], line

@@ -63,7 +63,8 @@ PAPER = [
 ]
 
 # latch pairs cleared once both rails of the converter that reads them have fallen,
-# and a QC latch written beside the slave pair with its complement
+# and a QC latch written beside the slave pair with its complement, each latch of
+# the two with an inverter on both outputs
 RESET = [
     ("XCB", "CLK CLKB",                          "ddpl_dff_clkinv",  None),
     ("XMA", "D D_N CLK SM_N RM_N ED",            "ddpl_dff_arbiter", None),
@@ -74,14 +75,16 @@ RESET = [
     ("XSA", "M M_N CLKB SS_N RS_N EM",           "ddpl_dff_arbiter", None),
     ("XSP", "SS_N EQN SP1 SP1B",                 "ddpl_dff_latch",   "latch"),
     ("XSZ", "RS_N EQN SP0 SP0B",                 "ddpl_dff_latch",   "latch"),
-    ("XEQ", "Q Q_N EQ",                          "ddpl_dff_nor2",    None),
+    ("XEQ", "Q Q_N CLK EQ",                      "ddpl_dff_nor3",    None),
     ("XEN", "EQ EQN",                            "ddpl_dff_inv",     None),
     ("XOC", "SP1 SP0 CLK Q Q_N",                 OUTPUT,             "conv"),
     ("XQL", "SS_N RS_N CQ CQB",                  "ddpl_dff_latch",   "latch"),
     ("XQX", "SS_N RS_N PS PSN CS_N CR_N",        "ddpl_dff_swap",    None),
     ("XQK", "CS_N CR_N KQ KQB",                  "ddpl_dff_latch",   "latch"),
     ("XQC", "CQB QC",                            "ddpl_dff_inv",     "qc"),
+    ("XQM", "CQ QCM",                            "ddpl_dff_inv",     "qc"),
     ("XQD", "KQB QD",                            "ddpl_dff_inv",     "qc"),
+    ("XQE", "KQ QDM",                            "ddpl_dff_inv",     "qc"),
     ("XP",  "EM EQ PM PMN PS PSN",               "ddpl_dff_parity",  "latch"),
 ]
 
@@ -103,7 +106,7 @@ COMPLEMENT = [
     ("XQD", "LQB QD",                            "ddpl_dff_inv",     "qc"),
     ("XOC", "SQ CLK Q Q_N",                      OUTPUT,             "conv"),
     ("XOD", "LQ",                                "ddpl_dff_dummy",   "input"),
-    ("XEQ", "Q Q_N EQ",                          "ddpl_dff_nor2",    None),
+    ("XEQ", "Q Q_N CLK EQ",                      "ddpl_dff_nor3",    None),
     ("XP",  "EM EQ PM PMN PS PSN",               "ddpl_dff_parity",  "latch"),
 ]
 

@@ -55,8 +55,9 @@ LOW      = 0.1
 JOBS     = 6
 TIMEOUT  = 1800
 
-# QC is judged from this far into each cycle to the next rising edge
-QC_SETTLE = PERIOD / 4
+# QC is judged over the whole cycle where the stored value stays, and from this
+# far into the cycle where it changes, which must exceed every CLK to QC delay
+QC_SETTLE = 0.8
 
 # the rows of the specification that the choice must meet, in %
 NED_LIMIT = 3.0
@@ -165,17 +166,25 @@ def deck(header, form, netlists, counts, qc_farad, start, values=VALUES, vdd=1.2
             lines.append(f".meas tran r_{rail}_c{k} WHEN v({rail})='vdd/2' RISE=1 FROM={rise:g}n TO={tf:g}n")
         for rail in ("m", "m_n"):
             lines.append(f".meas tran t_{rail}_c{k} WHEN v(xf.{rail})='vdd/2' FALL=1 FROM={rise:g}n TO={tf:g}n")
-        lines.append(f".meas tran qc_min_c{k} MIN v(qc) FROM={rise + QC_SETTLE:g}n TO={next_rise:g}n")
-        lines.append(f".meas tran qc_max_c{k} MAX v(qc) FROM={rise + QC_SETTLE:g}n TO={next_rise:g}n")
+        start = rise + QC_SETTLE if changes(values, k) else rise
+        lines.append(f".meas tran qc_min_c{k} MIN v(qc) FROM={start:g}n TO={next_rise:g}n")
+        lines.append(f".meas tran qc_max_c{k} MAX v(qc) FROM={start:g}n TO={next_rise:g}n")
         if k >= 2 and values[k - 1] != values[k - 2]:
             lines.append(f".meas tran t_qc_c{k} WHEN v(qc)='vdd/2' CROSS=1 FROM={rise:g}n TO={tf:g}n")
+        if form in TOGGLED_FORMS:
+            lines.append(f".meas tran pm_c{k} FIND v(xf.pm) AT={tf - 0.1:g}n")
     lines += ["", f".tran 1p {stop:g}n 0 {MAX_STEP:g}n", ".control", "run",
               "* Leave here, because ngspice -b otherwise prints every measurement again.",
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def names(values=VALUES):
+def changes(values, k):
+    """Whether QC may change in cycle k: the slave's first value in cycle 1, or a new value."""
+    return k < 2 or values[k - 1] != values[k - 2]
+
+
+def names(values=VALUES, form=None):
     found = []
     for k in range(1, len(values)):
         found += [f"q_{part}_c{k}" for part in PARTS]
@@ -184,6 +193,8 @@ def names(values=VALUES):
         found += [f"r_{rail}_c{k}" for rail in ("d", "d_n")]
         if k >= 2 and values[k - 1] != values[k - 2]:
             found.append(f"t_qc_c{k}")
+        if form in TOGGLED_FORMS:
+            found.append(f"pm_c{k}")
     return tuple(found)
 
 
@@ -209,9 +220,9 @@ def level(low, high, vdd):
     return None
 
 
-def judge(figures, values, vdd):
+def judge(figures, values, vdd, form=None):
     """Energies, decoded values and timing of every judged cycle of one run, with the mismatches."""
-    missing = [name for name in names(values) if name not in figures]
+    missing = [name for name in names(values, form) if name not in figures]
     if missing:
         raise DffStudyError(f"no value for {', '.join(missing[:4])}{' and more' if len(missing) > 4 else ''}")
     cycles, findings = {}, []
@@ -231,13 +242,19 @@ def judge(figures, values, vdd):
         parts = {part: energy.energy_fj(f(f"q_{part}"), vdd) for part in PARTS}
         early_q, late_q = sorted((f("t_q"), f("t_q_n")))
         early_m, late_m = sorted((f("t_m"), f("t_m_n")))
+        clk_qc = (f("t_qc") - f("clk_rise")) * 1e12 if f"t_qc_c{k}" in figures else None
+        if clk_qc is not None and clk_qc > QC_SETTLE * 1e3:
+            findings.append(f"cycle {k}: QC settles {clk_qc:.0f} ps after CLK rises, later than the "
+                            f"{QC_SETTLE * 1e3:.0f} ps from which it is judged")
+        parity = level(f("pm"), f("pm"), vdd) if f"pm_c{k}" in figures else None
         cycles[k] = {"step": (values[k - 1], values[k]), "energy": sum(parts.values()), "parts": parts,
+                     "parity": parity,
                      "d": d, "q": q, "qc": qc,
                      "clk_q_ps": (early_q - f("clk_fall")) * 1e12, "clk_q_late_ps": (late_q - f("clk_fall")) * 1e12,
                      "delta_ps": (late_q - early_q) * 1e12, "delta_f_ps": (late_m - early_m) * 1e12,
                      "m_late_ps": (late_m - f("clk_rise")) * 1e12,
                      "d_rise_ps": (min(f("r_d"), f("r_d_n")) - f("clk_rise")) * 1e12,
-                     "clk_qc_ps": (f("t_qc") - f("clk_rise")) * 1e12 if f"t_qc_c{k}" in figures else None}
+                     "clk_qc_ps": clk_qc}
     return cycles, findings
 
 
@@ -427,7 +444,7 @@ def energy_runs(out, forms, jobs, ngspice, extracted=EXTRACTED):
         header = dff_timing.header_text(corner, setting["temp"])
         name = case_name(form, corner, load, qc, start)
         text = deck(header, form, paths[form], LOADS[load], QC_CASES[qc] * 1e-15, start, vdd=setting["vdd"])
-        plan[name] = (text, Path(out) / "energy" / name, names())
+        plan[name] = (text, Path(out) / "energy" / name, names(form=form))
         meta[name] = (form, corner, load, qc, start)
     try:
         measured = run_all(plan, spiceinit("updrail.studies.dff"), jobs, ngspice, TIMEOUT)
@@ -435,7 +452,7 @@ def energy_runs(out, forms, jobs, ngspice, extracted=EXTRACTED):
         raise DffStudyError(str(error)) from None
     results = {}
     for name, (form, corner, load, qc, start) in meta.items():
-        cycles, findings = judge(measured[name], VALUES, dff_timing.CORNERS[corner]["vdd"])
+        cycles, findings = judge(measured[name], VALUES, dff_timing.CORNERS[corner]["vdd"], form)
         results[name] = {"form": form, "corner": corner, "load": load, "qc": qc, "start": start,
                          "cycles": {str(k): c for k, c in cycles.items()}, "findings": findings,
                          "spread": spreads(cycles)}
@@ -497,14 +514,39 @@ def study(out=RUN, forms=dff.FORMS, jobs=JOBS, ngspice="ngspice", extracted=EXTR
 # Choice
 # ---------------------------------------------------------------------------
 
-def worst_spread(result, form, corner, measure="every"):
-    """The greatest NED and NSD of one form at one corner over its loads, QC cases and start states."""
-    runs = {n: r for n, r in result["runs"].items() if r["form"] == form and r["corner"] == corner}
+def judged_spread(run):
+    """NED and NSD of one run as judged: the greater over every cycle and over the four transitions."""
+    return {key: max(run["spread"]["every"][key], run["spread"]["transitions"][key]) for key in ("ned_pct", "nsd_pct")}
+
+
+def worst_spread(result, form, corner, qc=None):
+    """The greatest judged NED and NSD of one form at one corner over its loads, start states
+    and, unless one is named, QC cases."""
+    runs = {n: r for n, r in result["runs"].items()
+            if r["form"] == form and r["corner"] == corner and qc in (None, r["qc"])}
     if not runs:
         raise DffStudyError(f"no run of {form} at {corner}")
-    ned = greatest({n: r["spread"][measure] for n, r in runs.items()}, "ned_pct")
-    nsd = greatest({n: r["spread"][measure] for n, r in runs.items()}, "nsd_pct")
+    ned = greatest({n: judged_spread(r) for n, r in runs.items()}, "ned_pct")
+    nsd = greatest({n: judged_spread(r) for n, r in runs.items()}, "nsd_pct")
     return {"ned": ned, "nsd": nsd}
+
+
+def parity_phases(result, form):
+    """Runs of a toggled form whose two start states do not give opposite parity in every cycle."""
+    found = []
+    starts = {}
+    for name, run in result["runs"].items():
+        if run["form"] == form and form in TOGGLED_FORMS:
+            key = (run["corner"], run["load"], run["qc"])
+            starts.setdefault(key, {})[run["start"]] = [c["parity"] for _, c in sorted(cycles_of(run).items())]
+    for key, pair in starts.items():
+        if set(pair) != {0, 1}:
+            found.append(f"{' '.join(key)}: runs from start states {sorted(pair)} only")
+            continue
+        same = [k + 1 for k, (a, b) in enumerate(zip(pair[0], pair[1])) if a is None or b is None or a == b]
+        if same:
+            found.append(f"{' '.join(key)}: the start states give the same or no parity in cycles {same}")
+    return found
 
 
 def separation_margins(result, form):
@@ -531,18 +573,34 @@ def mean_of(result, form, corner, key, load="balanced", qc="open"):
     return statistics.fmean(values)
 
 
+def hold_margin(result, form, corner):
+    """Least time in ps from the CLK rise to the first D rail's rise over the form's energy runs."""
+    rises = [c["d_rise_ps"] for r in result["runs"].values() if (r["form"], r["corner"]) == (form, corner)
+             for c in r["cycles"].values()]
+    if not rises:
+        raise DffStudyError(f"no D rise of {form} at {corner}")
+    return min(rises)
+
+
 def assess(result, form):
     """Every reason that keeps a form from meeting the flip-flop's rows."""
     reasons = []
     findings = [f"{n}: {line}" for n, r in result["runs"].items() if r["form"] == form for line in r["findings"]]
     if findings:
         reasons.append(f"{len(findings)} decode or QC mismatches")
+    reasons += parity_phases(result, form)
     for corner in dff_timing.CORNERS:
         worst = worst_spread(result, form, corner)
         if worst["ned"][1] > NED_LIMIT:
             reasons.append(f"NED {worst['ned'][1]:.2f} % at {corner} ({worst['ned'][0]}) above {NED_LIMIT:g} %")
         if worst["nsd"][1] > NSD_LIMIT:
             reasons.append(f"NSD {worst['nsd'][1]:.2f} % at {corner} ({worst['nsd'][0]}) above {NSD_LIMIT:g} %")
+    for corner in dff_timing.CORNERS:
+        margin = hold_margin(result, form, corner)
+        timing = result["timing"]["forms"][form]
+        hold = max(timing["hold"][corner]["ps"], timing["hold_cold"][corner]["ps"])
+        if margin <= 0 or margin <= hold:
+            reasons.append(f"D rises {margin:.0f} ps after CLK at {corner}, against a hold of {hold:.0f} ps")
     for (corner, temp), margin in separation_margins(result, form).items():
         if margin["fast_margin_ps"] <= 0:
             reasons.append(f"delta_f {margin['delta_f_ps']:.0f} ps at {corner} {temp} C does not exceed the slave's "
@@ -553,10 +611,28 @@ def assess(result, form):
     return reasons
 
 
+def part_spread(result, form, corner):
+    """Sum over the parts of each part's range of per-transition means, in fJ: the spread that
+    the parts cancel in the total, which extraction need not keep cancelled."""
+    cycles = cycles_of(result["runs"][case_name(form, corner, "balanced", "open", 0)])
+    total = 0.0
+    for part in PARTS:
+        means = [statistics.fmean(c["parts"][part] for c in cycles.values() if c["step"] == step)
+                 for step in TRANSITIONS]
+        total += max(means) - min(means)
+    return total
+
+
 def costs(result, form):
+    """The six figures of the choice, each the lower the better."""
+    timing = result["timing"]["forms"][form]
     return {"sites": result["area"][form]["sites"],
             "clk_q_ps": mean_of(result, form, "ss", "clk_q_ps"),
-            "energy_fj": result["runs"][case_name(form, "tt", "balanced", "open", 0)]["spread"]["every"]["e_mean_fj"]}
+            "energy_fj": result["runs"][case_name(form, "tt", "balanced", "open", 0)]["spread"]["every"]["e_mean_fj"],
+            "part_spread_fj": max(part_spread(result, form, corner) for corner in dff_timing.CORNERS),
+            "separation_ps": max(entry["least_ps"] for temps in timing["separations"]["D"].values()
+                                 for entry in temps.values()),
+            "setup_ps": timing["setup"]["ss"]["ps"]}
 
 
 def choose(result):
@@ -568,6 +644,8 @@ def choose(result):
     if meeting:
         found = {form: costs(result, form) for form in meeting}
         floor = {key: min(found[f][key] for f in meeting) for key in found[meeting[0]]}
+        if any(value <= 0 for value in floor.values()):
+            raise DffStudyError(f"a figure of the choice is not positive: {floor}")
         score = {form: sum(found[form][k] / floor[k] for k in floor) for form in meeting}
         chosen = min(meeting, key=lambda f: (score[f], forms.index(f)))
         return {"form": chosen, "meets": True, "reasons": reasons, "score": score, "costs": found}
@@ -656,8 +734,12 @@ def report(result):
     lines.append("")
 
     lines += ["2. Decoding and QC", "",
-              "Every judged cycle's Q and Q_N are decoded against D of the previous evaluation, and QC is held",
-              f"to the stored value from {QC_SETTLE:g} ns into each cycle until the next rising edge.", ""]
+              "Every judged cycle's Q and Q_N are decoded against D of the previous evaluation. QC is held to",
+              "the stored value over the whole cycle where that value stays, and from "
+              f"{QC_SETTLE:g} ns after the rising edge",
+              "where it changes, which must come after the CLK to QC delay of that cycle.",
+              "The node lists of the forms, with every precharged, latch and delay node and the port each",
+              "reaches, are generated beside the schematics by updrail.circuits.dff.", ""]
     for form in forms:
         found = [f"{n}: {line}" for n, r in result["runs"].items() if r["form"] == form for line in r["findings"]]
         runs = sum(1 for r in result["runs"].values() if r["form"] == form)
@@ -675,7 +757,15 @@ def report(result):
         lines.append(f"{name:<40}{every['e_mean_fj']:8.2f}{every['ned_pct']:7.2f}{every['nsd_pct']:7.3f}"
                      f"{four['ned_pct']:7.2f}{four['nsd_pct']:7.3f}   "
                      + " ".join(f"{means[k]:8.2f}" for k in ("00", "01", "10", "11")))
-    lines += ["", "The worst figures of each form over its loads, QC cases and start states are as follows.", "",
+    toggled = [(n, r) for n, r in result["runs"].items() if r["form"] in TOGGLED_FORMS]
+    if toggled:
+        lines += ["", "The parity PM sampled before each falling edge, cycles 1 onwards, in the runs of the toggled",
+                  "forms (- where it sits at neither level):", ""]
+        for name, run in toggled:
+            phase = "".join("-" if c["parity"] is None else str(c["parity"]) for _, c in sorted(cycles_of(run).items()))
+            lines.append(f"{name:<40}{phase}")
+    lines += ["", "The judged NED and NSD of a run are the greater over every cycle and over the four",
+              "transitions. The worst of each form over its loads, QC cases and start states are as follows.", "",
               f"{'form':<12}{'corner':<8}{'NED %':>8}{'NSD %':>8}   worst runs"]
     for form in forms:
         for corner in dff_timing.CORNERS:
@@ -712,14 +802,14 @@ def report(result):
 
     vdd = {corner: setting["vdd"] for corner, setting in dff_timing.CORNERS.items()}
     lines += ["6. QC load", "",
-              f"QC is loaded with {QC_LOAD_FF:g} fF, the max_capacitance planned for Liberty. Its C V^2 is set against",
-              "3 % of each form's least cycle energy, the room that the NED row leaves.", ""]
+              f"QC is loaded with {QC_LOAD_FF:g} fF, the max_capacitance planned for Liberty. Its C V^2 in fJ is",
+              "given beside the worst judged NED and NSD in % with QC open and loaded.", "",
+              f"{'form':<12}{'corner':<8}{'C V^2':>7}{'NED open':>10}{'loaded':>8}{'NSD open':>10}{'loaded':>8}"]
     for form in forms:
         for corner in dff_timing.CORNERS:
-            least = min(r["spread"]["every"]["e_min_fj"] for r in result["runs"].values()
-                        if r["form"] == form and r["corner"] == corner)
-            cv2 = QC_LOAD_FF * vdd[corner] ** 2
-            lines.append(f"  {form:<12}{corner:<4} C V^2 {cv2:.2f} fJ against {NED_LIMIT / 100 * least:.2f} fJ")
+            open_, loaded = worst_spread(result, form, corner, "open"), worst_spread(result, form, corner, "loaded")
+            lines.append(f"{form:<12}{corner:<8}{QC_LOAD_FF * vdd[corner] ** 2:7.2f}{open_['ned'][1]:10.2f}"
+                         f"{loaded['ned'][1]:8.2f}{open_['nsd'][1]:10.3f}{loaded['nsd'][1]:8.3f}")
     lines.append("")
 
     lines += ["7. Timing", ""]
@@ -730,16 +820,22 @@ def report(result):
         for (corner, temp), m in separation_margins(result, form).items():
             lines.append(f"{form:<12}{corner:<6}{temp:>6}{m['delta_f_ps']:9.0f}{m['slave_ps']:8.1f}"
                          f"{m['delta_ps']:8.0f}{m['master_ps']:8.1f}")
-    lines += ["", "Clock to output and the hold margin in the energy runs (balanced loads, QC open), in ps:", "",
-              f"{'form':<12}{'corner':<6}{'CLK-Q':>8}{'CLK-Q late':>11}{'CLK-QC':>8}{'D rise':>8}{'hold':>8}{'margin':>8}"]
+    lines += ["", "Clock to output is taken in the energy runs (balanced loads, QC open), in ps. The hold margin",
+              "of the architecture's section 2 is the least time from the CLK rise at the flip-flop to the first",
+              "D rail's rise over every energy run, with the converter that drives D on the same clock. The",
+              "Liberty hold at the corner's temperature and at -40 C is given beside it, and the room is the",
+              "margin less the greater hold.", "",
+              f"{'form':<12}{'corner':<6}{'CLK-Q':>8}{'CLK-Q late':>11}{'CLK-QC':>8}{'margin':>8}{'hold':>8}"
+              f"{'at -40':>8}{'room':>8}"]
     for form in forms:
         for corner in dff_timing.CORNERS:
-            rise = min(c["d_rise_ps"] for r in result["runs"].values() if (r["form"], r["corner"]) == (form, corner)
-                       for c in r["cycles"].values())
-            hold = result["timing"]["forms"][form]["hold"][corner]["ps"]
+            rise = hold_margin(result, form, corner)
+            holds = result["timing"]["forms"][form]["hold"][corner]["ps"], \
+                result["timing"]["forms"][form]["hold_cold"][corner]["ps"]
             lines.append(f"{form:<12}{corner:<6}{mean_of(result, form, corner, 'clk_q_ps'):8.0f}"
                          f"{mean_of(result, form, corner, 'clk_q_late_ps'):11.0f}"
-                         f"{mean_of(result, form, corner, 'clk_qc_ps'):8.0f}{rise:8.0f}{hold:8.0f}{rise - hold:8.0f}")
+                         f"{mean_of(result, form, corner, 'clk_qc_ps'):8.0f}{rise:8.0f}{holds[0]:8.0f}"
+                         f"{holds[1]:8.0f}{rise - max(holds):8.0f}")
     lines.append("")
 
     lines += ["8. Choice", ""]
@@ -747,9 +843,16 @@ def report(result):
         reasons = choice["reasons"][form]
         lines.append(f"{form}: " + ("meets the rows" if not reasons else "; ".join(reasons)))
     if choice["meets"]:
-        lines.append(f"chosen: {choice['form']}, the least summed cost in sites, slow-corner clock to Q and "
-                     "typical energy, each relative to the cheapest form that meets the rows ("
-                     + ", ".join(f"{f} {s:.3f}" for f, s in choice["score"].items()) + ")")
+        lines += ["", "The forms that meet the rows are ranked by the sum of six figures, each relative to the",
+                  "best of them: estimated sites, clock to Q at ss, mean energy at tt, the part-by-part spread",
+                  "that the parts cancel in the total (the greater corner), the least resolved separation at D",
+                  "(the greatest over corners and temperatures) and the setup at ss.", "",
+                  f"{'form':<12}{'sites':>7}{'CLK-Q':>8}{'E fJ':>8}{'parts fJ':>10}{'sep ps':>8}{'setup':>8}{'sum':>8}"]
+        for form, found in choice["costs"].items():
+            lines.append(f"{form:<12}{found['sites']:7d}{found['clk_q_ps']:8.0f}{found['energy_fj']:8.1f}"
+                         f"{found['part_spread_fj']:10.2f}{found['separation_ps']:8.1f}{found['setup_ps']:8.1f}"
+                         f"{choice['score'][form]:8.3f}")
+        lines += ["", f"chosen: {choice['form']}, the least sum"]
     else:
         lines.append(f"chosen: {choice['form']}, the least worst NED, although no form meets the rows")
     return lines, choice

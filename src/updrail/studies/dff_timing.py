@@ -17,6 +17,7 @@ from updrail.sim.runner import SimulationError
 CORNERS = {"tt": {"process": "mos_tt", "vdd": 1.2,  "temp": 25},
            "ss": {"process": "mos_ss", "vdd": 1.08, "temp": 125}}
 TEMPS   = (-40, 125)
+COLD    = TEMPS[0]
 SITES   = ("D", "M")
 VALUES  = (1, 0)
 
@@ -271,7 +272,7 @@ def setup_deck(form, corner, value, lead, netlist=None):
     return bench(title, form, "D", corner, corner_of(corner)["temp"], pulses, measures, netlist)
 
 
-def hold_deck(form, corner, value, delay, netlist=None):
+def hold_deck(form, corner, value, delay, netlist=None, temp=None):
     """The value under test written in cycle 1, its first rail rising a delay after the CLK
     rise and the second rail later, the order that can overwrite the master."""
     if value not in VALUES:
@@ -286,8 +287,9 @@ def hold_deck(form, corner, value, delay, netlist=None):
                 rise_meas("r_d", "d", clock_fall(1), clock_fall(2)),
                 rise_meas("r_d_n", "d_n", clock_fall(1), clock_fall(2)),
                 *judged_meas(2)]
-    title = f"ddpl_dff_1 {form}, hold of value {value} at {delay * 1e3:.3f} ps"
-    return bench(title, form, "D", corner, corner_of(corner)["temp"], pulses, measures, netlist)
+    temp = corner_of(corner)["temp"] if temp is None else temp
+    title = f"ddpl_dff_1 {form}, hold of value {value} at {delay * 1e3:.3f} ps, {temp} C"
+    return bench(title, form, "D", corner, temp, pulses, measures, netlist)
 
 
 # ---------------------------------------------------------------------------
@@ -457,13 +459,13 @@ def setup_chain(chain, form, corner, value, netlist=None, steps=STEPS):
             "probes": probes_ps(found["probes"]), "runs": chain.runs, "folder": str(chain.folder)}
 
 
-def hold_chain(chain, form, corner, value, netlist=None, steps=STEPS):
+def hold_chain(chain, form, corner, value, netlist=None, steps=STEPS, temp=None):
     """Least delay of the first rail's rise after the CLK rise that still keeps the value."""
     vdd = corner_of(corner)["vdd"]
     low, high = HOLD_RANGE
 
     def passes(delay):
-        return stored(chain.run(delay, hold_deck(form, corner, value, delay, netlist)), value, vdd)
+        return stored(chain.run(delay, hold_deck(form, corner, value, delay, netlist, temp)), value, vdd)
 
     first = "r_d" if value == 1 else "r_d_n"
     try:
@@ -506,6 +508,10 @@ def plan(out, forms, netlists):
                     folder = out / kind / f"{form}_{corner}_v{value}"
                     chains[key] = (folder, partial(call, form=form, corner=corner, value=value,
                                                    netlist=netlists[form]))
+                key = ("hold_cold", form, corner, value)
+                folder = out / "hold_cold" / f"{form}_{corner}_v{value}"
+                chains[key] = (folder, partial(hold_chain, form=form, corner=corner, value=value,
+                                               netlist=netlists[form], temp=COLD))
     return chains
 
 
@@ -574,7 +580,7 @@ def timing(out, forms=dff.FORMS, jobs=JOBS, ngspice="ngspice"):
                         entry["delta_f_ps"] = min(per_value[str(v)]["delta_f_ps"] for v in VALUES)
                         entry["delta_ps"] = min(per_value[str(v)]["delta_ps"] for v in VALUES)
                     separations.setdefault(site, {}).setdefault(corner, {})[str(temp)] = entry
-        setup, hold = {}, {}
+        setup, hold, hold_cold = {}, {}, {}
         for corner in CORNERS:
             per_value = {str(v): results[("setup", form, corner, v)] for v in VALUES}
             least, value = worst_of(per_value, "ps")
@@ -585,7 +591,12 @@ def timing(out, forms=dff.FORMS, jobs=JOBS, ngspice="ngspice"):
             hold[corner] = {"ps": least, "value": value, "temp": CORNERS[corner]["temp"],
                             "bounded": per_value[str(value)]["bounded"],
                             "measured_ps": per_value[str(value)]["measured_ps"], "per_value": per_value}
-        table[form] = {"separations": separations, "setup": setup, "hold": hold}
+            per_value = {str(v): results[("hold_cold", form, corner, v)] for v in VALUES}
+            least, value = worst_of(per_value, "ps")
+            hold_cold[corner] = {"ps": least, "value": value, "temp": COLD,
+                                 "bounded": per_value[str(value)]["bounded"],
+                                 "measured_ps": per_value[str(value)]["measured_ps"], "per_value": per_value}
+        table[form] = {"separations": separations, "setup": setup, "hold": hold, "hold_cold": hold_cold}
 
     return {"forms": table, "runs": runs, "cpu_seconds": cpu_seconds() - started, "jobs": jobs,
             "period_ns": PERIOD, "max_step_ps": MAX_STEP * 1e3, "steps": STEPS,
@@ -627,6 +638,9 @@ def lines(result):
             out.append(f"{form:<12}{corner:<8}{s['temp']:>6}{worst_cell(s['ps'], s['value']):>12}"
                        f"{s['measured_ps']:>10.1f}{worst_cell(h['ps'], h['value'], h['bounded']):>14}"
                        f"{h['measured_ps']:>10.1f}")
+            h = entry["hold_cold"][corner]
+            out.append(f"{form:<12}{corner:<8}{h['temp']:>6}{'':>12}{'':>10}"
+                       f"{worst_cell(h['ps'], h['value'], h['bounded']):>14}{h['measured_ps']:>10.1f}")
 
     out += ["", f"# {result['runs']} ngspice runs, {result['jobs']} at a time, in "
                 f"{result['cpu_seconds'] / 60:.1f} CPU minutes."]
