@@ -405,26 +405,39 @@ def test_missing_lef_is_refused(tmp_path):
 # Assessment and choice
 # ---------------------------------------------------------------------------
 
-def form_runs(form, ned=(1.0, 1.0), nsd=(0.5, 0.5), findings=(), clk_q=300.0, energy_fj=50.0):
-    """One balanced, QC-open run per corner with its (tt, ss) NED and NSD."""
+def form_runs(form, ned=(1.0, 1.0), nsd=(0.5, 0.5), findings=(), clk_q=300.0, energy_fj=50.0, spread_fj=1.0,
+              d_rise=100.0):
+    """One balanced, QC-open run per corner with its (tt, ss) NED and NSD, and one cycle of each
+    transition whose latch part spans spread_fj."""
     runs = {}
+    starts = (0, 1) if form in dff.TOGGLED_FORMS else (0,)
     for corner, ned_pct, nsd_pct in zip(dff_timing.CORNERS, ned, nsd):
-        runs[dff.case_name(form, corner, "balanced", "open", 0)] = {
-            "form": form, "corner": corner, "load": "balanced", "qc": "open", "start": 0,
-            "findings": list(findings),
-            "spread": {"every": {"ned_pct": ned_pct, "nsd_pct": nsd_pct, "e_mean_fj": energy_fj}},
-            "cycles": {"1": {"clk_q_ps": clk_q}, "2": {"clk_q_ps": clk_q}}}
+        for start in starts:
+            figures = {"ned_pct": ned_pct, "nsd_pct": nsd_pct, "e_mean_fj": energy_fj}
+            cycles = {}
+            for k, step in enumerate(dff.TRANSITIONS, start=1):
+                parts = {part: 0.0 for part in dff.PARTS}
+                parts["rest"], parts["latch"] = energy_fj, spread_fj * (k - 1) / 3
+                parity = (k + start) % 2 if form in dff.TOGGLED_FORMS else None
+                cycles[str(k)] = {"step": list(step), "clk_q_ps": clk_q, "d_rise_ps": d_rise, "parts": parts,
+                                  "parity": parity}
+            runs[dff.case_name(form, corner, "balanced", "open", start)] = {
+                "form": form, "corner": corner, "load": "balanced", "qc": "open", "start": start,
+                "findings": list(findings), "spread": {"every": figures, "transitions": dict(figures)},
+                "cycles": cycles}
     return runs
 
 
-def form_timing(delta_f=120.0, slave=60.0, delta=300.0, master=60.0):
+def form_timing(delta_f=120.0, slave=60.0, delta=300.0, master=60.0, setup=100.0, hold=50.0):
     separations = {"D": {}, "M": {}}
     for corner in dff_timing.CORNERS:
         for temp in dff_timing.TEMPS:
             separations["D"].setdefault(corner, {})[str(temp)] = {
                 "least_ps": master, "delta_f_ps": delta_f, "delta_ps": delta}
             separations["M"].setdefault(corner, {})[str(temp)] = {"least_ps": slave}
-    return {"separations": separations, "hold": {corner: {"ps": 50.0} for corner in dff_timing.CORNERS}}
+    return {"separations": separations, "setup": {corner: {"ps": setup} for corner in dff_timing.CORNERS},
+            "hold": {corner: {"ps": hold} for corner in dff_timing.CORNERS},
+            "hold_cold": {corner: {"ps": hold} for corner in dff_timing.CORNERS}}
 
 
 def result_of(*forms):
@@ -471,8 +484,11 @@ def test_worst_run_of_a_corner_is_judged_in_both_orders(order):
         del result["runs"][name]
     for load, ned in order:
         name = dff.case_name("paper", "tt", load, "open", 0)
+        figures = {"ned_pct": ned, "nsd_pct": 0.5}
         result["runs"][name] = {"form": "paper", "corner": "tt", "load": load, "qc": "open", "start": 0,
-                                "findings": [], "spread": {"every": {"ned_pct": ned, "nsd_pct": 0.5}}}
+                                "findings": [], "spread": {"every": figures, "transitions": dict(figures)},
+                                "cycles": form_runs("paper")[dff.case_name("paper", "tt", "balanced", "open", 0)]
+                                ["cycles"]}
     assert dff.worst_spread(result, "paper", "tt")["ned"] == ("paper_tt_heavy_q_qcopen_s0", 3.01)
     assert len(dff.assess(result, "paper")) == 1
 
@@ -511,16 +527,16 @@ def test_form_without_runs_at_a_corner_is_refused():
         dff.assess(result, "paper")
 
 
-CHEAP  = ("paper", {"clk_q": 300.0, "energy_fj": 50.0}, {}, 40)
-COSTLY = ("reset", {"clk_q": 320.0, "energy_fj": 60.0}, {}, 55)
+CHEAP  = ("paper", {"clk_q": 300.0, "energy_fj": 50.0, "spread_fj": 1.0}, {"master": 60.0, "setup": 100.0}, 40)
+COSTLY = ("reset", {"clk_q": 320.0, "energy_fj": 60.0, "spread_fj": 2.0}, {"master": 90.0, "setup": 150.0}, 55)
 
 
 @pytest.mark.parametrize("forms", [(CHEAP, COSTLY), (COSTLY, CHEAP)])
 def test_cheaper_meeting_form_is_chosen(forms):
     choice = dff.choose(result_of(*forms))
     assert choice["form"] == "paper" and choice["meets"] is True
-    assert choice["score"]["paper"] == pytest.approx(3.0)
-    assert choice["score"]["reset"] == pytest.approx(55 / 40 + 320 / 300 + 60 / 50)
+    assert choice["score"]["paper"] == pytest.approx(6.0)
+    assert choice["score"]["reset"] == pytest.approx(55 / 40 + 320 / 300 + 60 / 50 + 2.0 + 90 / 60 + 150 / 100)
 
 
 CHEAP_FAILING = ("paper", {"ned": (3.01, 1.0), "clk_q": 300.0, "energy_fj": 50.0}, {}, 40)
@@ -544,3 +560,90 @@ def test_least_worst_ned_is_chosen_when_none_meets(forms):
     assert choice["form"] == "paper" and choice["meets"] is False
     assert choice["score"] == {"paper": 5.0, "reset": 6.0}
     assert choice["costs"] == {}
+
+
+# ---------------------------------------------------------------------------
+# Checks added after the design review
+# ---------------------------------------------------------------------------
+
+def toggled_form(**runs):
+    return result_of(("complement", runs, {}, 50))
+
+
+def test_opposite_parity_of_both_start_states_passes():
+    assert dff.parity_phases(toggled_form(), "complement") == []
+
+
+def test_same_parity_of_both_start_states_fails():
+    result = toggled_form()
+    for run in result["runs"].values():
+        for cycle in run["cycles"].values():
+            cycle["parity"] = 1
+    found = dff.parity_phases(result, "complement")
+    assert len(found) == len(dff_timing.CORNERS) and "same or no parity in cycles [1, 2, 3, 4]" in found[0]
+
+
+def test_parity_at_neither_level_fails():
+    result = toggled_form()
+    run = result["runs"][dff.case_name("complement", "tt", "balanced", "open", 1)]
+    run["cycles"]["3"]["parity"] = None
+    assert dff.parity_phases(result, "complement") == ["tt balanced open: the start states give the same or no "
+                                                       "parity in cycles [3]"]
+
+
+def test_one_start_state_only_fails():
+    result = toggled_form()
+    del result["runs"][dff.case_name("complement", "ss", "balanced", "open", 1)]
+    assert dff.parity_phases(result, "complement") == ["ss balanced open: runs from start states [0] only"]
+
+
+@pytest.mark.parametrize("every, four, expected", [(0.4, 0.6, 0.6), (0.6, 0.4, 0.6)])
+def test_judged_spread_takes_the_greater_measure(every, four, expected):
+    run = {"spread": {"every": {"ned_pct": every, "nsd_pct": four}, "transitions": {"ned_pct": four, "nsd_pct": every}}}
+    assert dff.judged_spread(run) == {"ned_pct": expected, "nsd_pct": expected}
+
+
+def test_nsd_over_the_transitions_just_past_the_limit_fails():
+    result = one_form()
+    run = result["runs"][dff.case_name("paper", "ss", "balanced", "open", 0)]
+    run["spread"]["transitions"]["nsd_pct"] = 1.01
+    assert dff.assess(result, "paper") == ["NSD 1.01 % at ss (paper_ss_balanced_qcopen_s0) above 1 %"]
+
+
+@pytest.mark.parametrize("d_rise, hold, fails", [(100.0, 99.9, False), (100.0, 100.0, True), (-1.0, -50.0, True)])
+def test_hold_margin_against_the_hold(d_rise, hold, fails):
+    result = result_of(("paper", {"d_rise": d_rise}, {"hold": hold}, 40))
+    reasons = [r for r in dff.assess(result, "paper") if r.startswith("D rises")]
+    assert bool(reasons) is fails
+
+
+def test_part_spread_sums_each_parts_range():
+    result = result_of(("paper", {"spread_fj": 1.5}, {}, 40))
+    assert dff.part_spread(result, "paper", "tt") == pytest.approx(1.5)
+
+
+def test_qc_is_judged_over_the_whole_unchanged_cycle():
+    text = dff.deck("* header", "paper", {"dff": "ff.spice", "cmos2ddpl_1": "c.spice", "inv_2": "i.spice"},
+                    (1, 1), 0.0, 0, values=(1, 0, 0), vdd=1.2)
+    assert f".meas tran qc_min_c2 MIN v(qc) FROM={dff.rise_time(2) + dff.QC_SETTLE:g}n" in text
+    assert f".meas tran qc_min_c3 MIN v(qc) FROM={dff.rise_time(3):g}n" not in text
+    assert f".meas tran qc_min_c2 MIN v(qc) FROM={dff.rise_time(2):g}n" not in text
+    assert ".meas tran qc_min_c1 MIN v(qc) FROM=" in text
+
+
+def test_late_qc_is_a_finding():
+    found = figures()
+    found["t_qc_c2"] = found["clk_rise_c2"] + (dff.QC_SETTLE + 0.001) * 1e-9
+    _, findings = dff.judge(found, TWO_CYCLES, VDD)
+    assert any("QC settles" in line for line in findings)
+
+
+def test_parity_of_a_toggled_form_is_read_per_cycle():
+    found = figures() | {"pm_c1": VDD, "pm_c2": 0.0}
+    cycles, findings = dff.judge(found, TWO_CYCLES, VDD, "complement")
+    assert findings == [] and [cycles[k]["parity"] for k in (1, 2)] == [1, 0]
+
+
+def test_missing_parity_of_a_toggled_form_is_refused():
+    with pytest.raises(DffStudyError, match="pm_c1"):
+        dff.judge(figures(), TWO_CYCLES, VDD, "complement")

@@ -320,14 +320,16 @@ def test_report_lines_of_a_result():
     form = {"separations": {site: {c: {str(t): dict(sep) for t in ft.TEMPS} for c in ft.CORNERS}
                             for site in ft.SITES},
             "setup": {c: dict(edge) for c in ft.CORNERS},
-            "hold": {c: dict(edge, ps=-1000.0, bounded=True) for c in ft.CORNERS}}
+            "hold": {c: dict(edge, ps=-1000.0, bounded=True) for c in ft.CORNERS},
+            "hold_cold": {c: dict(edge, ps=-500.0, temp=ft.COLD) for c in ft.CORNERS}}
     result = {"forms": {"paper": form}, "runs": 10, "jobs": 6, "cpu_seconds": 120.0, "steps": ft.STEPS,
               "separation_ps": [0.0, 400.0], "setup_ps": [-200.0, 1000.0], "hold_ps": [-1000.0, 500.0]}
     json.dumps(result)
     shown = ft.lines(result)
     assert [line for line in shown if line.startswith("#")][0].startswith("# Least resolved")
     assert any("<=-1000.0 (1)" in line for line in shown)
-    assert sum(line.startswith("paper") for line in shown) == len(ft.CORNERS) * len(ft.TEMPS) + len(ft.CORNERS)
+    assert sum(line.startswith("paper") for line in shown) == len(ft.CORNERS) * len(ft.TEMPS) + 2 * len(ft.CORNERS)
+    assert any("-40" in line and "-500.0 (1)" in line for line in shown)
 
 
 # ---------------------------------------------------------------------------
@@ -361,7 +363,8 @@ def test_study_on_a_fake_simulator(tmp_path, monkeypatch):
     assert not paper["hold"]["ss"]["bounded"]
 
     # each setup and hold chain also runs its early end
-    assert result["runs"] == 16 * (ft.STEPS + 1) + 8 * (ft.STEPS + 2)
+    assert result["runs"] == 16 * (ft.STEPS + 1) + 12 * (ft.STEPS + 2)
+    assert paper["hold_cold"]["ss"]["temp"] == ft.COLD and set(paper["hold_cold"]) == set(ft.CORNERS)
     assert ft.lines(result)[-1].startswith(f"# {result['runs']} ngspice runs")
 
 
@@ -373,5 +376,11 @@ def test_study_fails_when_one_chain_fails(tmp_path, monkeypatch):
 
     monkeypatch.setattr(runner, "simulate", failing)
     monkeypatch.setattr(runner, "spiceinit", lambda writer: "")
-    with pytest.raises(DffTimingError, match=r"1 of 24 chains failed:\n  paper_M_ss_125_v0: ngspice exited"):
+    with pytest.raises(DffTimingError, match=r"1 of 28 chains failed:\n  paper_M_ss_125_v0: ngspice exited"):
         ft.timing(tmp_path, forms="paper", jobs=2)
+
+
+def test_cold_hold_deck_runs_at_its_own_temperature(netlists):
+    cold, _ = ft.hold_deck("paper", "ss", 1, 0.1, netlists["paper"], temp=ft.COLD)
+    hot, _ = ft.hold_deck("paper", "ss", 1, 0.1, netlists["paper"])
+    assert ".temp -40" in cold and ".temp 125" in hot and ".temp 125" not in cold
