@@ -100,9 +100,10 @@ below is the run of ``make test`` that ``.ci/run`` makes.
      - A fixed buf_4 tree feeds every clocked cell from one level.
      - adder2_core's description holds a fixed tree of two inv_2 levels, in
        which three leaves feed all eleven clocked cells, none more than
-       four, and the flow inserts no cell. adder2 with its buf_4 tree,
-       ddpl_dff_1 and the block_margin bench's hold figure are not built
-       (pending).
+       four, and the flow inserts no cell. The flip-flop study gives each
+       form's margin with D from a converter on the flip-flop's own clock
+       (RESULT_HOLD). adder2 with its buf_4 tree, the drawn ddpl_dff_1 and
+       the block_margin bench's hold figure are not built (pending).
    * - DR-7
      - A delay line of long-channel inverters sized at 125 C fails at -40 C.
      - high
@@ -221,8 +222,10 @@ below is the run of ``make test`` that ``.ci/run`` makes.
        the judged ones. Each of the block bench's four runs starts with one
        unjudged cycle, and ``tests/test_block_bench.py`` proves that its
        partition judges every operand pair exactly once and no first cycle.
-       No cell with an SR latch is built yet, so the latch benches remain
-       (pending).
+       Every run of the flip-flop study starts with one unjudged write
+       cycle, and its timing runs write the opposite value first and check
+       that it was stored. No cell with an SR latch is drawn yet, so the
+       latch benches remain (pending).
 
 2. Findings of the review of the changed plan
 =============================================
@@ -304,8 +307,9 @@ the row names that part, and the finding stands on ``signoff/pending`` as
      - QC is a verification pin with a small max_capacitance, the block flow
        fails when QC is connected, and energy_dff is measured with QC at
        that load.
-     - Not built. The energy_dff bench and a unit test of the block flow
-       with QC connected will cover it with ddpl_dff_1 (pending).
+     - The flip-flop study runs every form with QC open and at 1 fF, the
+       planned max_capacitance (RESULT_QC). The energy_dff bench and a unit
+       test of the block flow with QC connected are not built (pending).
    * - DR-20
      - 32 vectors at 20 ns and both corners exceed the bench stage's budget
        before energy_adder2 and the latch strikes are counted.
@@ -481,3 +485,193 @@ the row names that part, and the finding stands on ``signoff/pending`` as
      - The datasheet gives the block bench's own ngspice CPU time at both
        corners, 20 cycles per corner with the four unjudged ones, about 3
        CPU-minutes each, and the energy and qcrit benches' own times.
+
+6. Findings of the review of the fourth change
+==============================================
+
+The table below carries one row for each finding DR-25 to DR-29, which the
+review of the fourth change raised. The flip-flop's circuit study covers
+DR-26 to DR-28 on schematics. The drawn cell, its energy_dff bench and
+adder2's block_margin bench are not built, so those findings also stand on
+``signoff/pending`` as ``plan:review:DR-n``, and so do DR-25 and DR-29,
+whose parts are not built at all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-25
+     - Three times the Metal2 spacing leaves the same free track as two
+       times, so a study of two, three and four times finds no rule for
+       adder2.
+     - medium
+     - The routing study runs at two, four and six times the spacing on
+       adder2_core and on adder2.
+     - Not built. The routing study is the next issue of the block
+       (pending).
+   * - DR-26
+     - Balanced latches leave the internal converters' input stages
+       switching with the data, worth NED 5 to 7.5 % and NSD 2 to 3 %.
+     - high
+     - The balancing covers every node that switches with the stored
+       value. The reset form feeds both converters from a latch pair that
+       switches once in every cycle and has no input stage. The complement
+       form gives each complement latch a stage matched to the converter's
+       input stage and the rail gates it drives.
+     - ``make dff-study`` (``doc/dff_study.txt``, section 4) gives the
+       energy part by part for every form. In its run of ee609f7 the
+       paper's form leaks RESULT_PAPER_PARTS. energy_dff on the drawn cell
+       is not built (pending).
+   * - DR-27
+     - energy_dff is judged only at a QC load that no block has, and a
+       latch that is only toggled has no defined start.
+     - medium
+     - The study runs every form with QC open and at the planned
+       max_capacitance of 1 fF, and the toggled parity of the reset and
+       complement forms from both start states, with a sequence that holds
+       each unchanged case at both cycle parities.
+     - The study's sequence check (``check_sequence`` in
+       ``tests/test_dff_study.py``) and its parity check, which fails a
+       form whose two start states do not give opposite parity in every
+       judged cycle (section 3 of the report prints the parity per cycle).
+       energy_dff on the drawn cell is not built (pending).
+   * - DR-28
+     - A delta line and the arbiter need not scale alike, so a stored
+       value at -40 C is checked nowhere.
+     - medium
+     - The study gives each arbiter's least resolved separation beside
+       delta_f and delta at tt and ss, each at -40 C and 125 C, and fails
+       a form whose delta_f or delta does not exceed it.
+     - The study's timing section (``updrail.studies.dff_timing``, tested
+       in ``tests/test_dff_timing.py``). RESULT_SEPARATION block_margin's
+       decoding of registered outputs at -40 C needs adder2 (pending).
+   * - DR-29
+     - energy_adder2's 16 transitions apply at most 17 of adder2's 32
+       vectors.
+     - medium
+     - energy_adder2 runs a chain of 33 cycles that applies all 32 vectors.
+     - Not built (pending with adder2).
+
+7. Review of the flip-flop circuit
+==================================
+
+The circuit study chose a form of ddpl_dff_1, and one reviewer who had no
+part in it read the architecture, the issue that asked for the study and
+the study's report of 180ae82, which had chosen the complement form. The
+table below carries one row for each finding FF-1 to FF-8 with the failing
+case as reported, whether it was found to hold, the fix and the run or test
+that covers it. The study was run again at ee609f7 after the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - FF-1
+     - The complement form balances by cancellation. From the 0-to-1 to
+       the 1-to-0 change its input stages move from 7.97 to 12.61 fJ, its
+       latches from 39.68 to 37.01 fJ and QC from 1.82 to -0.60 fJ, while
+       the total moves 0.77 fJ, so unmatched wiring after extraction can
+       use up the NED room. Found to hold.
+     - high
+     - The choice weighs the part-by-part spread that the parts cancel.
+       The reset form balances its converters by structure, and its QC
+       latch and complement QC latch now drive an inverter on both
+       outputs, so one output inverter rises in every change whatever its
+       direction. The complement form is kept as measured.
+     - The report's part table and the part spread in the choice table
+       (RESULT_PARTS). energy_dff printing each part's spread on the
+       extracted cell is not built (pending).
+   * - FF-2
+     - PS's window, NOR(Q, Q_N), closes only when a Q rail precharges, so a
+       heavy user load on Q and Q_N can keep it open into PM's window and
+       let the parity toggle twice. Found to hold in principle, not
+       measured.
+     - medium
+     - The window is NOR(Q, Q_N, CLK), which closes at the CLK rise
+       whatever loads the rails carry. PM's window opens only after M's
+       late rail falls while CLK is high, on the internal rails M and M_N.
+     - The parity check of every run of the toggled forms, with three
+       inv_2 on Q in the unbalanced runs.
+   * - FF-3
+     - The two .ic start states of the parity probably end in the same
+       phase, because the first window overwrites one latch. Found not to
+       hold: a run of the complement form from both start states at tt
+       showed PM as 1010... and 0101... over all 17 cycles.
+     - medium
+     - The study samples PM before every falling edge, prints it and fails
+       a form whose two start states give the same or no parity in any
+       judged cycle.
+     - ``parity_phases`` and its tests in ``tests/test_dff_study.py``, and
+       section 3 of the report.
+   * - FF-4
+     - The master of the complement form needs 112.5 ps between D's rails
+       at ss and -40 C against 59.4 ps for the paper's arbiter, while the
+       block rows guarantee only a positive margin at -40 C.
+       Found to hold.
+     - medium
+     - The choice weighs the least resolved separation at D. The
+       block_margin bench must judge each master's arriving separation
+       against the least resolved separation at the same corner and
+       temperature.
+     - The choice table. The block_margin judgement needs adder2
+       (pending as plan:review:dff_separation).
+   * - FF-5
+     - The report's hold margin subtracted a negative Liberty hold, so it
+       counted time in which D precharges into a master that is still
+       open. Hold was not measured at -40 C. Found to hold.
+     - medium
+     - The report gives the margin of the architecture's section 2 (CLK
+       rise at the flip-flop to the first D rail's rise), the hold at the
+       corner's temperature and at -40 C, and the room between them, and
+       fails a form whose margin is not positive or not above the hold.
+       Hold with unequal D rail loads is not measured.
+     - The timing section of the report and ``assess`` in
+       ``tests/test_dff_study.py``. Hold under unequal D loads is listed
+       (pending with the drawn cell's decode cases).
+   * - FF-6
+     - A strike on MQ early in the high phase, on PS while CLK is high, on
+       a transmission-gate crossing or on a losing arbiter branch is not
+       covered.
+     - medium
+     - The node lists of every form name the arbiters' branch nodes and
+       outputs, the latches, the complements and both parity latches.
+       Striking them in both phases, and judging M's late rail against its
+       early rail plus the slave's least resolved separation, belongs to
+       the latch strikes of the qcrit bench. Static gates for the crossings
+       are not adopted.
+     - ``tests/test_dff_circuit.py`` loads every node list. The strikes
+       are not built (pending as plan:review:latch_strikes).
+   * - FF-7
+     - The choice rule decided a near tie (3.066 against 3.056) on sites,
+       delay and energy alone, leaving out separation, setup and how the
+       balance is reached. Found to hold.
+     - medium
+     - The forms that meet the rows are ranked by six figures with equal
+       weight, each relative to the best: sites, clock to Q at ss, energy
+       at tt, part spread, least resolved separation at D and setup at ss.
+       The rule was changed after this review, and the change is stated
+       in the report.
+     - ``choose`` and its tests in ``tests/test_dff_study.py`` and the
+       choice table of the report (RESULT_CHOICE).
+   * - FF-8
+     - The worst NSD over the four transitions (0.601 %) was above the one
+       over every cycle (0.561 %) that was judged, QC was judged only from
+       1.25 ns into each cycle, and the QC load section ignored the spread
+       already used. Found to hold.
+     - low
+     - Each run is judged by the greater of both measures. QC is judged
+       over the whole cycle where the value stays and from 0.8 ns where it
+       changes, and a later CLK to QC is a finding. The QC load section
+       gives the worst NED and NSD with QC open and loaded.
+     - ``judged_spread``, the QC window and late-QC tests in
+       ``tests/test_dff_study.py``.

@@ -647,3 +647,14 @@ def test_parity_of_a_toggled_form_is_read_per_cycle():
 def test_missing_parity_of_a_toggled_form_is_refused():
     with pytest.raises(DffStudyError, match="pm_c1"):
         dff.judge(figures(), TWO_CYCLES, VDD, "complement")
+
+
+@pytest.mark.parametrize("energy_runs, timing, fails", [(330.0, 300.0, False), (331.0, 300.0, True),
+                                                        (270.0, 300.0, False), (269.0, 300.0, True)])
+def test_delta_f_of_both_runs_must_agree(energy_runs, timing, fails):
+    result = result_of(("paper", {}, {"delta_f": timing, "delta": 1000.0}, 40))
+    for run in result["runs"].values():
+        for cycle in run["cycles"].values():
+            cycle["delta_f_ps"], cycle["delta_ps"] = energy_runs, 1000.0
+    found, problems = dff.second_run(result, "paper")
+    assert found["delta_f_ps"] == (pytest.approx(energy_runs), timing) and bool(problems) is fails

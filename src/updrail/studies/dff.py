@@ -654,6 +654,27 @@ def choose(result):
     return {"form": chosen, "meets": False, "reasons": reasons, "score": worst, "costs": {}}
 
 
+# delta_f and delta of the energy runs against the timing runs at the same corner
+AGREEMENT = 0.10
+
+
+def second_run(result, form, corner="ss", band=AGREEMENT):
+    """delta_f and delta in ps of the energy runs and of the timing runs at the corner's own
+    temperature, with any pair that differs by more than the band."""
+    temp = str(dff_timing.CORNERS[corner]["temp"])
+    timing = result["timing"]["forms"][form]["separations"]["D"][corner].get(temp)
+    if timing is None:
+        raise DffStudyError(f"no timing run of {form} at {corner} and {temp} C")
+    found, problems = {}, []
+    for key in ("delta_f_ps", "delta_ps"):
+        energy_runs = mean_of(result, form, corner, key)
+        found[key] = (energy_runs, timing[key])
+        if abs(energy_runs - timing[key]) > band * timing[key]:
+            problems.append(f"{form} {key[:-3]} at {corner}: {energy_runs:.0f} ps in the energy runs against "
+                            f"{timing[key]:.0f} ps in the timing runs")
+    return found, problems
+
+
 def hand_verdict(result, band=HAND_BAND):
     hand = result["hand"]
     if hand["figure_fj"] is None or hand["measured_fj"] is None:
@@ -820,6 +841,13 @@ def report(result):
         for (corner, temp), m in separation_margins(result, form).items():
             lines.append(f"{form:<12}{corner:<6}{temp:>6}{m['delta_f_ps']:9.0f}{m['slave_ps']:8.1f}"
                          f"{m['delta_ps']:8.0f}{m['master_ps']:8.1f}")
+    lines += ["", "delta_f and delta at ss and 125 C in the energy runs (mean, D from a converter) against the",
+              f"timing runs (D from inverters), which must agree within {AGREEMENT * 100:.0f} %, in ps:", ""]
+    for form in forms:
+        found, problems = second_run(result, form)
+        lines.append(f"  {form:<12}delta_f {found['delta_f_ps'][0]:6.0f} against {found['delta_f_ps'][1]:6.0f}, "
+                     f"delta {found['delta_ps'][0]:6.0f} against {found['delta_ps'][1]:6.0f}"
+                     + ("" if not problems else "   " + "; ".join(problems)))
     lines += ["", "Clock to output is taken in the energy runs (balanced loads, QC open), in ps. The hold margin",
               "of the architecture's section 2 is the least time from the CLK rise at the flip-flop to the first",
               "D rail's rise over every energy run, with the converter that drives D on the same clock. The",
@@ -888,6 +916,8 @@ def main(argv=None):
     problem = hand_verdict(result)[1]
     if problem:
         problems.append(problem)
+    for form in result["forms"]:
+        problems += second_run(result, form)[1]
     for line in problems:
         print(f"updrail.studies.dff: {line}", file=sys.stderr)
     return 1 if problems else 0
