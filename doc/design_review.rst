@@ -102,7 +102,7 @@ below is the run of ``make test`` that ``.ci/run`` makes.
        which three leaves feed all eleven clocked cells, none more than
        four, and the flow inserts no cell. The flip-flop study gives each
        form's margin with D from a converter on the flip-flop's own clock
-       (RESULT_HOLD). adder2 with its buf_4 tree, the drawn ddpl_dff_1 and
+       (in the run of ee609f7, D rises 130 ps after CLK at ss for the chosen reset form, whose hold is -297 ps at 125 C and -414 ps at -40 C). adder2 with its buf_4 tree, the drawn ddpl_dff_1 and
        the block_margin bench's hold figure are not built (pending).
    * - DR-7
      - A delay line of long-channel inverters sized at 125 C fails at -40 C.
@@ -308,7 +308,7 @@ the row names that part, and the finding stands on ``signoff/pending`` as
        fails when QC is connected, and energy_dff is measured with QC at
        that load.
      - The flip-flop study runs every form with QC open and at 1 fF, the
-       planned max_capacitance (RESULT_QC). The energy_dff bench and a unit
+       planned max_capacitance (in the run of ee609f7 the chosen reset form shows NED 1.33 % and NSD 0.48 % at ss with QC loaded, against 1.33 % and 0.50 % open). The energy_dff bench and a unit
        test of the block flow with QC connected are not built (pending).
    * - DR-20
      - 32 vectors at 20 ns and both corners exceed the bench stage's budget
@@ -525,7 +525,7 @@ whose parts are not built at all.
        input stage and the rail gates it drives.
      - ``make dff-study`` (``doc/dff_study.txt``, section 4) gives the
        energy part by part for every form. In its run of ee609f7 the
-       paper's form leaks RESULT_PAPER_PARTS. energy_dff on the drawn cell
+       paper's form draws 13.6 to 16.0 fJ in its latches and 8.1 to 12.7 fJ in its input stages in a change of data at tt and none without, and the chosen reset form draws 0.00 fJ in input stages and 51.6 to 52.1 fJ in its latches whatever the data. energy_dff on the drawn cell
        is not built (pending).
    * - DR-27
      - energy_dff is judged only at a QC load that no block has, and a
@@ -548,7 +548,7 @@ whose parts are not built at all.
        delta_f and delta at tt and ss, each at -40 C and 125 C, and fails
        a form whose delta_f or delta does not exceed it.
      - The study's timing section (``updrail.studies.dff_timing``, tested
-       in ``tests/test_dff_timing.py``). RESULT_SEPARATION block_margin's
+       in ``tests/test_dff_timing.py``). In its run of ee609f7 the chosen reset form resolves 59.4 ps at D and 134.4 ps at the slave at ss and -40 C, against a delta of 1076 ps and a delta_f of 334 ps. block_margin's
        decoding of registered outputs at -40 C needs adder2 (pending).
    * - DR-29
      - energy_adder2's 16 transitions apply at most 17 of adder2's 32
@@ -589,7 +589,7 @@ that covers it. The study was run again at ee609f7 after the fixes.
        outputs, so one output inverter rises in every change whatever its
        direction. The complement form is kept as measured.
      - The report's part table and the part spread in the choice table
-       (RESULT_PARTS). energy_dff printing each part's spread on the
+       (3.91 fJ for the reset form against 13.12 fJ for the complement form in the run of ee609f7). energy_dff printing each part's spread on the
        extracted cell is not built (pending).
    * - FF-2
      - PS's window, NOR(Q, Q_N), closes only when a Q rail precharges, so a
@@ -662,7 +662,7 @@ that covers it. The study was run again at ee609f7 after the fixes.
        The rule was changed after this review, and the change is stated
        in the report.
      - ``choose`` and its tests in ``tests/test_dff_study.py`` and the
-       choice table of the report (RESULT_CHOICE).
+       choice table of the report (the reset form, 6.072 against 9.631, in the run of ee609f7).
    * - FF-8
      - The worst NSD over the four transitions (0.601 %) was above the one
        over every cycle (0.561 %) that was judged, QC was judged only from

@@ -484,7 +484,7 @@ def cpu_seconds():
 def study(out=RUN, forms=dff.FORMS, jobs=JOBS, ngspice="ngspice", extracted=EXTRACTED, lib=LIB):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    started, cpu = time.monotonic(), cpu_seconds()
+    started, cpu, head = time.monotonic(), cpu_seconds(), commit()
     runs, count = energy_runs(out, forms, jobs, ngspice, extracted)
     timing = dff_timing.timing(out / "timing", forms=forms, jobs=jobs, ngspice=ngspice)
 
@@ -500,7 +500,7 @@ def study(out=RUN, forms=dff.FORMS, jobs=JOBS, ngspice="ngspice", extracted=EXTR
         count_devices = len(flat_devices(dff.schematic_path(form)))
         area[form] = {"devices": count_devices, "sites": math.ceil(count_devices * ratio)}
 
-    result = {"commit": commit(), "forms": list(forms), "values": list(VALUES), "runs": runs, "timing": timing,
+    result = {"commit": head, "forms": list(forms), "values": list(VALUES), "runs": runs, "timing": timing,
               "hand": {"figure_fj": hand, "terms_ff": terms, "measured_fj": measured, "per_area": per_area},
               "area": area, "sites_per_device": ratio, "energy_runs": count,
               "cpu_seconds": cpu_seconds() - cpu, "wall_seconds": time.monotonic() - started,

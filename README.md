@@ -11,7 +11,7 @@ On a fresh machine, from the repository's root:
     make guard      # runs the guard deck on the cells and on the routed block, after make block
     make test       # unit tests, a rebuild from source, sign-off, and the pending list
 
-`make test` is what `.ci/run` calls. Seven studies run outside CI. `make row-study` draws every cell on each candidate row height, runs signoff's drawn checks on each, and writes `doc/row_height.txt`. `make trim-study` draws the library with the converter at every trim of its delay line, runs signoff's drawn checks, the pin access check and the guard deck on each, and writes `doc/trim.txt`. `make delta-study` draws and extracts the converter for every trim of 2 to 4 delay-line stages, simulates its rail skew at both process corners, estimates t_crit of adder2's and adder2_core's deepest paths, chooses the stage count and trim, and writes `doc/delta.txt`. `make margin-study` rebuilds adder2_core in a copy of the project for each converter setting of `MARGIN_SETTINGS` and adds its margin at the slow corner to `build/margin/summary.txt`. `make kit-comparison` sets the committed Liberty beside the kit's and writes `doc/kit_comparison.txt`. `make hardening-study` adds capacitance on X and X_N of the extracted ddpl_nand2_1 until their critical charge reaches 10 fC at the slow corner, measures its cost in late-rail delay, energy, NED, NSD and area, and writes `doc/hardening.txt`; it exits with an error after writing the report when no capacitance of its sweep reaches the target. `make dff-study` simulates the flip-flop's three circuit forms as schematics at both corners, with D from the extracted converter, and writes `doc/dff_study.txt` with each form's decoding, energy per cycle part by part, arbiter separations, timing and size and the form it chooses; it exits with an error after writing the report when no form meets the flip-flop's energy rows.
+`make test` is what `.ci/run` calls. Seven studies run outside CI. `make row-study` draws every cell on each candidate row height, runs signoff's drawn checks on each, and writes `doc/row_height.txt`. `make trim-study` draws the library with the converter at every trim of its delay line, runs signoff's drawn checks, the pin access check and the guard deck on each, and writes `doc/trim.txt`. `make delta-study` draws and extracts the converter for every trim of 2 to 4 delay-line stages, simulates its rail skew at both process corners, estimates t_crit of adder2's and adder2_core's deepest paths, chooses the stage count and trim, and writes `doc/delta.txt`. `make margin-study` rebuilds adder2_core in a copy of the project for each converter setting of `MARGIN_SETTINGS` and adds its margin at the slow corner to `build/margin/summary.txt`. `make kit-comparison` sets the committed Liberty beside the kit's and writes `doc/kit_comparison.txt`. `make hardening-study` adds capacitance on X and X_N of the extracted ddpl_nand2_1 until their critical charge reaches 10 fC at the slow corner, measures its cost in late-rail delay, energy, NED, NSD and area, and writes `doc/hardening.txt`; it exits with an error after writing the report when no capacitance of its sweep reaches the target. `make dff-study` simulates the flip-flop's three circuit forms as schematics at both corners, with D from the extracted converter, and writes `doc/dff_study.txt` with each form's decoding, energy per cycle part by part, arbiter separations, timing and size and the form it chooses; it exits with an error after writing the report when no form meets the flip-flop's rows, when the reference's data-dependent energy is not within a factor of two of its hand figure, or when delta_f and delta of its two kinds of run differ by more than 10 %. `--from-results` writes the report again from the results of the last run.
 
 ## Tools
 
