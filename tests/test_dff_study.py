@@ -658,3 +658,10 @@ def test_delta_f_of_both_runs_must_agree(energy_runs, timing, fails):
             cycle["delta_f_ps"], cycle["delta_ps"] = energy_runs, 1000.0
     found, problems = dff.second_run(result, "paper")
     assert found["delta_f_ps"] == (pytest.approx(energy_runs), timing) and bool(problems) is fails
+
+
+@pytest.mark.parametrize("energies", [(9.0, 14.0, 11.0, 12.0), (14.0, 9.0, 12.0, 11.0)])
+def test_largest_and_least_cycle_in_both_orders(energies):
+    found = dff.spreads(cycles_of(*zip(dff.TRANSITIONS, energies)))
+    assert found["every"]["e_max_fj"] == 14.0 and found["every"]["e_min_fj"] == 9.0
+    assert found["every"]["ned_pct"] == pytest.approx(5 / 14 * 100)
