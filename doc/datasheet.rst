@@ -1056,7 +1056,8 @@ sum of the six figures of the study's choice. The complement form also
 meets the rows but resolves a wider rail separation at D, needs a longer
 setup and spreads 13.1 fJ across its parts against 3.9 fJ. The forms'
 figures are given below, with the energy at tt and the timing at ss and
-125 C unless stated.
+125 C unless stated. A separation is the least resolved rail separation of
+the arbiter at D or at the slave's input M.
 
 =================================  ==========  ==========  ==========
 figure                             paper       reset       complement
@@ -1069,11 +1070,9 @@ worst NED, tt / ss (%)             11.47 /     1.23 /      1.66 /
 worst NSD, tt / ss (%)             5.70 /      0.45 /      0.55 /
                                    5.85        0.50        0.58
 part spread (fJ)                   --          3.91        13.12
-least separation at D, ss -40 C    59.4        59.4        112.5
-(ps)
-least separation at M, ss -40 C    62.5        134.4       112.5
-(ps)
-delta_f, ss -40 C (ps)             334         334         335
+separation at D, -40 C (ps)        59.4        59.4        112.5
+separation at M, -40 C (ps)        62.5        134.4       112.5
+delta_f, -40 C (ps)                334         334         335
 CLK to Q early / late (ps)         173 / 1252  181 / 1261  181 / 1261
 CLK to QC (ps)                     544         645         615
 setup (ps)                         203         184         269
