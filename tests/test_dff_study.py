@@ -2,6 +2,7 @@
 # test_dff_study.py  flip-flop study judgement, spreads, area and choice
 # ---------------------------------------------------------------------------
 
+import itertools
 import math
 
 import pytest
@@ -406,14 +407,17 @@ def test_missing_lef_is_refused(tmp_path):
 # ---------------------------------------------------------------------------
 
 def form_runs(form, ned=(1.0, 1.0), nsd=(0.5, 0.5), findings=(), clk_q=300.0, energy_fj=50.0, spread_fj=1.0,
-              d_rise=100.0):
-    """One balanced, QC-open run per corner with its (tt, ss) NED and NSD, and one cycle of each
-    transition whose latch part spans spread_fj."""
+              d_rise=100.0, heavy_ned=(1.0, 1.0), heavy_nsd=(0.5, 0.5)):
+    """One QC-open run per corner and load with its (tt, ss) NED and NSD, those of the balanced
+    load and of three inv_2 on Q given apart, and one cycle of each transition whose latch part
+    spans spread_fj."""
     runs = {}
     starts = (0, 1) if form in dff.TOGGLED_FORMS else (0,)
-    for corner, ned_pct, nsd_pct in zip(dff_timing.CORNERS, ned, nsd):
-        for start in starts:
-            figures = {"ned_pct": ned_pct, "nsd_pct": nsd_pct, "e_mean_fj": energy_fj}
+    spreads = {"balanced": (ned, nsd), "heavy_q": (heavy_ned, heavy_nsd)}
+    for k_corner, corner in enumerate(dff_timing.CORNERS):
+        for load, start in itertools.product(dff.LOADS, starts):
+            figures = {"ned_pct": spreads[load][0][k_corner], "nsd_pct": spreads[load][1][k_corner],
+                       "e_mean_fj": energy_fj}
             cycles = {}
             for k, step in enumerate(dff.TRANSITIONS, start=1):
                 parts = {part: 0.0 for part in dff.PARTS}
@@ -421,8 +425,8 @@ def form_runs(form, ned=(1.0, 1.0), nsd=(0.5, 0.5), findings=(), clk_q=300.0, en
                 parity = (k + start) % 2 if form in dff.TOGGLED_FORMS else None
                 cycles[str(k)] = {"step": list(step), "clk_q_ps": clk_q, "d_rise_ps": d_rise, "parts": parts,
                                   "parity": parity}
-            runs[dff.case_name(form, corner, "balanced", "open", start)] = {
-                "form": form, "corner": corner, "load": "balanced", "qc": "open", "start": start,
+            runs[dff.case_name(form, corner, load, "open", start)] = {
+                "form": form, "corner": corner, "load": load, "qc": "open", "start": start,
                 "findings": list(findings), "spread": {"every": figures, "transitions": dict(figures)},
                 "cycles": cycles}
     return runs
@@ -517,7 +521,7 @@ def test_delta_just_below_the_master_separation_fails():
 def test_findings_keep_a_form_from_meeting():
     reasons = dff.assess(one_form({"findings": ["cycle 3: Q decodes to 1, D of the previous evaluation was 0"]}),
                          "paper")
-    assert reasons == [f"{len(dff_timing.CORNERS)} decode or QC mismatches"]
+    assert reasons == [f"{len(dff_timing.CORNERS) * len(dff.LOADS)} decode or QC mismatches"]
 
 
 def test_form_without_runs_at_a_corner_is_refused():
@@ -580,7 +584,8 @@ def test_same_parity_of_both_start_states_fails():
         for cycle in run["cycles"].values():
             cycle["parity"] = 1
     found = dff.parity_phases(result, "complement")
-    assert len(found) == len(dff_timing.CORNERS) and "same or no parity in cycles [1, 2, 3, 4]" in found[0]
+    assert len(found) == len(dff_timing.CORNERS) * len(dff.LOADS)
+    assert all("same or no parity in cycles [1, 2, 3, 4]" in line for line in found)
 
 
 def test_parity_at_neither_level_fails():
@@ -665,3 +670,76 @@ def test_largest_and_least_cycle_in_both_orders(energies):
     found = dff.spreads(cycles_of(*zip(dff.TRANSITIONS, energies)))
     assert found["every"]["e_max_fj"] == 14.0 and found["every"]["e_min_fj"] == 9.0
     assert found["every"]["ned_pct"] == pytest.approx(5 / 14 * 100)
+
+
+# ---------------------------------------------------------------------------
+# Limits from the specification rows
+# ---------------------------------------------------------------------------
+
+SPEC = """\
+[[spec]]
+name   = "dff_ned_unbalanced"
+figure = "energy_dff.ned_unbalanced_pct"
+max    = {ned_unbalanced}
+
+[[spec]]
+name   = "dff_ned_balanced"
+figure = "energy_dff.ned_balanced_pct"
+max    = {ned_balanced}
+
+[[spec]]
+name   = "dff_nsd_unbalanced"
+figure = "energy_dff.nsd_unbalanced_pct"
+max    = 1
+
+[[spec]]
+name   = "dff_nsd_balanced"
+figure = "energy_dff.nsd_balanced_pct"
+max    = 1
+"""
+
+
+def test_limits_come_from_the_specification_rows():
+    assert dff.row_limits() == {("ned", "balanced"): 3.0, ("ned", "unbalanced"): 3.0,
+                                ("nsd", "balanced"): 1.0, ("nsd", "unbalanced"): 1.0}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[spec\n", "no readable specification"),
+    (SPEC.format(ned_balanced=3, ned_unbalanced=3).replace("max    = 1\n\n[[spec]]", "min    = 1\n\n[[spec]]", 1),
+     "no maximum of energy_dff.nsd_unbalanced_pct"),
+    (SPEC.format(ned_balanced=3, ned_unbalanced=3).split("[[spec]]\nname   = \"dff_nsd_balanced\"")[0],
+     "no maximum of energy_dff.nsd_balanced_pct"),
+    ("", "no specification row judges a energy_dff figure"),
+])
+def test_missing_or_garbled_limits_fail(tmp_path, text, message):
+    path = write(tmp_path / "spec.toml", text)
+    with pytest.raises(DffStudyError, match=message):
+        dff.row_limits([path])
+
+
+def test_missing_specification_fails(tmp_path):
+    with pytest.raises(DffStudyError, match="no readable specification"):
+        dff.row_limits([tmp_path / "absent.toml"])
+
+
+@pytest.mark.parametrize("balanced, unbalanced, failing", [(2.0, 3.0, "paper_ss_balanced_qcopen_s0"),
+                                                            (3.0, 2.0, "paper_ss_heavy_q_qcopen_s0")])
+def test_each_load_is_judged_against_its_own_row(tmp_path, balanced, unbalanced, failing):
+    limits = dff.row_limits([write(tmp_path / "spec.toml",
+                                   SPEC.format(ned_balanced=balanced, ned_unbalanced=unbalanced))])
+    result = one_form({"ned": (1.0, 2.5), "heavy_ned": (1.0, 2.5)})
+    assert dff.assess(result, "paper", limits) == [f"NED 2.50 % at ss ({failing}) above 2 %"]
+
+
+def test_unbalanced_ned_just_past_the_limit_fails():
+    reasons = dff.assess(one_form({"heavy_ned": (1.0, 3.01)}), "paper")
+    assert reasons == ["NED 3.01 % at ss (paper_ss_heavy_q_qcopen_s0) above 3 %"]
+
+
+def test_form_without_unbalanced_runs_is_refused():
+    result = one_form()
+    for name in [name for name in result["runs"] if "_heavy_q_" in name and "_tt_" in name]:
+        del result["runs"][name]
+    with pytest.raises(DffStudyError, match="no run of paper at tt with heavy_q"):
+        dff.assess(result, "paper")

@@ -212,13 +212,13 @@ def kit_output(ports, cell):
 # Decks
 # ---------------------------------------------------------------------------
 
-def input_points(levels, vdd, period):
+def input_points(levels, vdd, period, edge=EDGE):
     """A CMOS input that takes each cycle's level a quarter period into that cycle's precharge."""
     points = [(0.0, levels[0] * vdd)]
     for k in range(1, len(levels)):
         if levels[k] != levels[k - 1]:
             t = k * period + period / 4
-            points += [(t, levels[k - 1] * vdd), (t + EDGE, levels[k] * vdd)]
+            points += [(t, levels[k - 1] * vdd), (t + edge, levels[k] * vdd)]
     return points
 
 

@@ -18,7 +18,7 @@ from updrail.benches import energy
 from updrail.circuits import delayline, dff
 from updrail.sim import runner
 from updrail.sim.runner import SimulationError, run_all, spiceinit
-from updrail.studies import dff_timing
+from updrail.studies import dff_timing, trim
 
 ROOT      = template.ROOT
 EXTRACTED = ROOT / "build" / "extracted"
@@ -59,9 +59,9 @@ TIMEOUT  = 1800
 # far into the cycle where it changes, which must exceed every CLK to QC delay
 QC_SETTLE = 0.8
 
-# the rows of the specification that the choice must meet, in %
-NED_LIMIT = 3.0
-NSD_LIMIT = 1.0
+# specification rows of the flip-flop's energy, and the row class of each load case
+BENCH      = "energy_dff"
+LOAD_CLASS = {"balanced": "balanced", "heavy_q": "unbalanced"}
 
 # the reference's data-dependent energy against C V^2 of its toggled nodes
 HAND_BAND = (0.5, 2.0)
@@ -113,16 +113,6 @@ def fall_time(k, period=PERIOD):
     return k * period + period / 2
 
 
-def input_points(values, vdd, period=PERIOD):
-    """The converter's CMOS input, which takes each cycle's value a quarter period into its precharge."""
-    points = [(0.0, values[0] * vdd)]
-    for k in range(1, len(values)):
-        if values[k] != values[k - 1]:
-            t = k * period + period / 4
-            points += [(t, values[k - 1] * vdd), (t + EDGE, values[k] * vdd)]
-    return points
-
-
 def start_lines(start, vdd):
     """Initial levels of the parity latch for one start state (PS = start)."""
     high, low = f"{vdd:g}", "0"
@@ -135,7 +125,7 @@ def deck(header, form, netlists, counts, qc_farad, start, values=VALUES, vdd=1.2
     inv_2 loads on their own supply, and QC open or on a capacitor."""
     cycles = len(values)
     stop = (cycles + 1) * period
-    pwl = " ".join(f"{t:.6g}n {v:.6g}" for t, v in input_points(values, vdd, period))
+    pwl = " ".join(f"{t:.6g}n {v:.6g}" for t, v in energy.input_points(values, vdd, period, EDGE))
     lines = [f"* flip-flop study, {form}, {counts[0]} inv_2 on Q and {counts[1]} on Q_N, QC {qc_farad * 1e15:g} fF",
              header.strip(), ""]
     lines += [f'.include "{Path(netlists[name]).resolve()}"' for name in ("dff", CONVERTER, LOAD)]
@@ -519,13 +509,14 @@ def judged_spread(run):
     return {key: max(run["spread"]["every"][key], run["spread"]["transitions"][key]) for key in ("ned_pct", "nsd_pct")}
 
 
-def worst_spread(result, form, corner, qc=None):
-    """The greatest judged NED and NSD of one form at one corner over its loads, start states
-    and, unless one is named, QC cases."""
+def worst_spread(result, form, corner, qc=None, loads=None):
+    """The greatest judged NED and NSD of one form at one corner over its start states and,
+    unless they are named, its QC cases and loads."""
     runs = {n: r for n, r in result["runs"].items()
-            if r["form"] == form and r["corner"] == corner and qc in (None, r["qc"])}
+            if r["form"] == form and r["corner"] == corner and qc in (None, r["qc"])
+            and (loads is None or r["load"] in loads)}
     if not runs:
-        raise DffStudyError(f"no run of {form} at {corner}")
+        raise DffStudyError(f"no run of {form} at {corner}" + (f" with {' or '.join(loads)}" if loads else ""))
     ned = greatest({n: judged_spread(r) for n, r in runs.items()}, "ned_pct")
     nsd = greatest({n: judged_spread(r) for n, r in runs.items()}, "nsd_pct")
     return {"ned": ned, "nsd": nsd}
@@ -582,19 +573,41 @@ def hold_margin(result, form, corner):
     return min(rises)
 
 
-def assess(result, form):
-    """Every reason that keeps a form from meeting the flip-flop's rows."""
+def row_limits(paths=trim.SPECS):
+    """Greatest NED and NSD in % of each load class, from the specification rows of energy_dff."""
+    try:
+        rows = trim.spec_limits(BENCH, paths)
+    except trim.StudyError as error:
+        raise DffStudyError(str(error)) from None
+    limits = {}
+    for measure in ("ned", "nsd"):
+        for kind in set(LOAD_CLASS.values()):
+            bound = rows.get(f"{measure}_{kind}_pct")
+            if bound is None or bound[0] != "max" or isinstance(bound[1], bool) \
+                    or not isinstance(bound[1], (int, float)):
+                raise DffStudyError(f"no maximum of {BENCH}.{measure}_{kind}_pct in the specification")
+            limits[(measure, kind)] = float(bound[1])
+    return limits
+
+
+def assess(result, form, limits=None):
+    """Every reason that keeps a form from meeting the flip-flop's rows, each load case against
+    the row of its class."""
+    limits = row_limits() if limits is None else limits
     reasons = []
     findings = [f"{n}: {line}" for n, r in result["runs"].items() if r["form"] == form for line in r["findings"]]
     if findings:
         reasons.append(f"{len(findings)} decode or QC mismatches")
     reasons += parity_phases(result, form)
     for corner in dff_timing.CORNERS:
-        worst = worst_spread(result, form, corner)
-        if worst["ned"][1] > NED_LIMIT:
-            reasons.append(f"NED {worst['ned'][1]:.2f} % at {corner} ({worst['ned'][0]}) above {NED_LIMIT:g} %")
-        if worst["nsd"][1] > NSD_LIMIT:
-            reasons.append(f"NSD {worst['nsd'][1]:.2f} % at {corner} ({worst['nsd'][0]}) above {NSD_LIMIT:g} %")
+        for kind in sorted(set(LOAD_CLASS.values())):
+            loads = [load for load, found in LOAD_CLASS.items() if found == kind]
+            worst = worst_spread(result, form, corner, loads=loads)
+            for measure in ("ned", "nsd"):
+                name, value = worst[measure]
+                if value > limits[(measure, kind)]:
+                    reasons.append(f"{measure.upper()} {value:.2f} % at {corner} ({name}) above "
+                                   f"{limits[(measure, kind)]:g} %")
     for corner in dff_timing.CORNERS:
         margin = hold_margin(result, form, corner)
         timing = result["timing"]["forms"][form]
@@ -635,11 +648,12 @@ def costs(result, form):
             "setup_ps": timing["setup"]["ss"]["ps"]}
 
 
-def choose(result):
+def choose(result, limits=None):
     """The form that meets the rows at the least summed cost relative to the cheapest meeting
     form, or, when none meets them, the form with the least worst NED; and whether it meets them."""
     forms = result["forms"]
-    reasons = {form: assess(result, form) for form in forms}
+    limits = row_limits() if limits is None else limits
+    reasons = {form: assess(result, form, limits) for form in forms}
     meeting = [form for form in forms if not reasons[form]]
     if meeting:
         found = {form: costs(result, form) for form in meeting}

@@ -31,8 +31,8 @@ class StudyError(ValueError):
 SPECS = (ROOT / "signoff" / "updrail.limits.toml", ROOT / "signoff" / "updrail.toml")
 
 
-def guard_limits(paths=SPECS):
-    """The guard deck's figures and their bounds, from the specification rows that judge them."""
+def spec_limits(bench, paths=SPECS):
+    """One bench's figures and their bounds, from the specification rows that judge them."""
     limits = {}
     for path in paths:
         try:
@@ -40,16 +40,21 @@ def guard_limits(paths=SPECS):
         except (OSError, tomllib.TOMLDecodeError) as error:
             raise StudyError(f"{path}: no readable specification ({error})") from None
         for row in rows:
-            bench, _, name = row.get("figure", "").partition(".")
-            if bench != "guard":
+            found, _, name = row.get("figure", "").partition(".")
+            if found != bench:
                 continue
             bounds = [(kind, row[kind]) for kind in ("max", "min") if kind in row]
             if len(bounds) != 1 or name in limits:
-                raise StudyError(f"{path}: guard figure {name} needs exactly one bound in one row")
+                raise StudyError(f"{path}: {bench} figure {name} needs exactly one bound in one row")
             limits[name] = bounds[0]
     if not limits:
-        raise StudyError("no specification row judges a guard figure")
+        raise StudyError(f"no specification row judges a {bench} figure")
     return limits
+
+
+def guard_limits(paths=SPECS):
+    """The guard deck's figures and their bounds."""
+    return spec_limits("guard", paths)
 
 
 GUARD = guard_limits()
