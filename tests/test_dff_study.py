@@ -743,3 +743,27 @@ def test_form_without_unbalanced_runs_is_refused():
         del result["runs"][name]
     with pytest.raises(DffStudyError, match="no run of paper at tt with heavy_q"):
         dff.assess(result, "paper")
+
+
+# ---------------------------------------------------------------------------
+# Hand figure verdict and choice figures
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("measured, problem", [(4.99, True), (5.0, False), (20.0, False), (20.01, True)])
+def test_hand_ratio_just_past_each_bound(measured, problem):
+    result = {"hand": {"figure_fj": 10.0, "measured_fj": measured}}
+    ratio, found = dff.hand_verdict(result)
+    assert ratio == pytest.approx(measured / 10.0) and (found is not None) is problem
+
+
+def test_hand_verdict_without_the_reference_is_no_pass():
+    ratio, found = dff.hand_verdict({"hand": {"figure_fj": None, "measured_fj": None}})
+    assert ratio is None and found == "the reference was not run"
+
+
+def test_choice_refuses_a_figure_that_is_not_positive():
+    result = result_of(CHEAP, COSTLY)
+    for form in ("paper", "reset"):
+        result["timing"]["forms"][form]["setup"]["ss"]["ps"] = -20.0
+    with pytest.raises(DffStudyError, match="not positive"):
+        dff.choose(result)
