@@ -35,8 +35,9 @@ LAYERS = {
     "prBoundary":  (189, 0),
 }
 
-# Layers above Metal2 are read in the block only. They are listed in stacking
-# order, because the block's connectivity joins each layer to the next.
+# Layers above Metal2 are listed in stacking order, because the block's
+# connectivity joins each layer to the next. A cell's own netlist reads Via2
+# and Metal3 as well, on which the flip-flop joins its parts.
 ROUTING = {
     "Via2":      (29, 0),
     "Metal3":    (30, 0),
@@ -364,10 +365,11 @@ def extract(layout, top, sch):
                         {"SD": n_sd, "G": derived["ngate"], "P": poly, "W": bulk})
 
     cont, m1, via1, m2 = layer["Cont"], layer["Metal1"], layer["Via1"], layer["Metal2"]
-    for region in (p_sd, n_sd, ntap, ptap, poly, cont, m1, via1, m2, nwell):
+    via2, m3 = (lvs.make_layer(layout.layer(*ROUTING[key]), key) for key in ("Via2", "Metal3"))
+    for region in (p_sd, n_sd, ntap, ptap, poly, cont, m1, via1, m2, via2, m3, nwell):
         lvs.connect(region)
     for a, b in ((p_sd, cont), (n_sd, cont), (ntap, cont), (ptap, cont), (poly, cont), (cont, m1),
-                 (m1, via1), (via1, m2), (nwell, ntap), (m1, labels)):
+                 (m1, via1), (via1, m2), (m2, via2), (via2, m3), (nwell, ntap), (m1, labels)):
         lvs.connect(a, b)
     lvs.connect_global(bulk, "SUB")
     lvs.connect_global(ptap, "SUB")

@@ -273,7 +273,7 @@ def test_cell_absent_from_gds(tmp_path, t):
 def test_short_through_via1_fails(tmp_path, t):
     cell, width, shapes, labels, _ = load_case("bridge")
     gds = draw(tmp_path / "bridge.gds", cell, width, shapes, labels + [("Metal1", "B", 0.24, 2.31)])
-    with pytest.raises(AccessError, match="labels A and B short through Via1"):
+    with pytest.raises(AccessError, match="labels A and B short through the vias"):
         access.check_cell(gds, cell, t, {"inputs": ["A", "B"], "outputs": []})
 
 

@@ -547,13 +547,13 @@ def test_short_through_via1(tmp_path, t, first, second):
     shapes, labels = bridge_shapes()
     extra = (M1_LABEL, "Y", 0.24, 4.30)
     labels = [extra] + labels if first == "Y" else labels + [extra]
-    with pytest.raises(LefError, match=f"labels {first} and {second} short through Via1"):
+    with pytest.raises(LefError, match=f"labels {first} and {second} short through the vias"):
         bridge_lef(tmp_path, t, shapes, labels)
 
 
 def test_short_through_via1_on_a_metal2_label(tmp_path, t):
     shapes, labels = bridge_shapes()
-    with pytest.raises(LefError, match="labels A and Y short through Via1"):
+    with pytest.raises(LefError, match="labels A and Y short through the vias"):
         bridge_lef(tmp_path, t, shapes, labels + [(M2_LABEL, "Y", 0.24, 3.50)])
 
 
@@ -717,3 +717,39 @@ def test_inv_2_antenna_areas(tmp_path):
 
 def test_area_format():
     assert [lef._area(v) for v in (483600, 1097400, 1000000, 65000, 1)] == ["0.4836", "1.0974", "1", "0.065", "0.000001"]
+
+
+# ---------------------------------------------------------------------------
+# Metal3 and Via2
+# ---------------------------------------------------------------------------
+
+M3, VIA2 = (30, 0), (29, 0)
+
+
+def stacked(via2_box):
+    """The pair with a Metal2 and Metal3 run from pin A through Via1 and Via2."""
+    shapes, labels = pair_shapes()
+    a = next(label for label in labels if label[1] == "A")
+    x, y = a[2], a[3]
+    shapes += [(VIA1, (x - 0.095, y - 0.095, x + 0.095, y + 0.095)),
+               (M2, (x - 0.1, y - 0.145, x + 0.1, y + 0.6)),
+               (VIA2, via2_box(x, y + 0.4)),
+               (M3, (x - 0.145, y + 0.3, x + 0.6, y + 0.5))]
+    return shapes, labels
+
+
+def test_metal3_joined_through_via2_is_part_of_the_pin(tmp_path, t):
+    shapes, labels = stacked(lambda x, y: (x - 0.095, y - 0.095, x + 0.095, y + 0.095))
+    text = pair_lef(tmp_path, t, shapes, labels)
+    pin = text[text.index("  PIN A"):text.index("  END A")]
+    assert "LAYER Metal3" in pin and "LAYER Via2" in pin
+    assert "LAYER Metal3" not in text[text.index("  OBS"):] if "  OBS" in text else True
+
+
+def test_via2_off_its_metal3_joins_nothing(tmp_path, t):
+    # the cut lies wholly beside the Metal3, so the Metal3 is an obstruction of its own
+    shapes, labels = stacked(lambda x, y: (x - 0.095, y - 0.5, x + 0.095, y - 0.31))
+    text = pair_lef(tmp_path, t, shapes, labels)
+    pin = text[text.index("  PIN A"):text.index("  END A")]
+    assert "LAYER Metal3" not in pin
+    assert "LAYER Metal3" in text[text.index("  OBS"):]

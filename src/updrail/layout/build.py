@@ -8,7 +8,7 @@ import tomllib
 from pathlib import Path
 
 from updrail import template
-from updrail.layout import converters, gates, plain
+from updrail.layout import converters, flipflop, gates, plain
 
 ROOT = template.ROOT
 
@@ -18,6 +18,7 @@ DRAWERS = {
     "ddpl_nand2_1": gates.ddpl_nand2_1,
     "ddpl_xor2_1":  gates.ddpl_xor2_1,
     "cmos2ddpl_1":  converters.cmos2ddpl_1,
+    "ddpl_dff_1":   flipflop.ddpl_dff_1,
 }
 
 

@@ -233,6 +233,8 @@ class Input(Block):
 class Delay(Block):
     """One inverter of the delay line: two stacked devices of each kind, [VDD, IN, IN, OUT]."""
 
+    clock_pin = True
+
     def __init__(self, frame, first, last):
         super().__init__(frame)
         self.first, self.last = first, last
@@ -274,7 +276,8 @@ class Delay(Block):
         if self.first:
             via_pad(canvas, self.gx, frame.p_pad)
             wire2(canvas, self.gx, frame.p_pad_y, self.gx, clk_bar)
-            landing(canvas, "CLK", self.gx, frame.m1(5))
+            if self.clock_pin:
+                landing(canvas, "CLK", self.gx, frame.m1(5))
         else:
             gate_pad(canvas, self.gx, *frame.p_pad)
         wire(canvas, self.gx, frame.n_pad_y, self.gx, frame.p_pad_y)
@@ -427,55 +430,48 @@ def link(canvas, frame, x1, x2, taps):
 
 
 # ---------------------------------------------------------------------------
-# cmos2ddpl_1
+# Converter core
 # ---------------------------------------------------------------------------
 
-def cmos2ddpl_1(template, stages=None, trim=None):
-    stages = delayline.stage_count() if stages is None else delayline.check_count(stages)
-    trim = delayline.trim_count() if trim is None else delayline.check_trim(trim)
-    frame = Frame(template)
-    canvas = Canvas("cmos2ddpl_1")
-    x0 = template.get("devices", "activ_clearance")
+def core_blocks(frame, taps, x0, stages, trim, stage=True):
+    """Place the converter's blocks from x0: both rails with their inverters, the input
+    stage between the rails when asked for, the delay line and its trim; returns the
+    blocks, the trim segments and the right end of the last Activ."""
+    inv_y = Inverter(frame, "X", "Y", mirror=False)
+    rail_y = Rail(frame, "A_B", "X", "H", "M", mirror=False)
+    rail_yn = Rail(frame, "A_T", "X_N", "H_N", "M_N", mirror=True)
+    inv_yn = Inverter(frame, "X_N", "Y_N", mirror=True)
+    inv_yn.keep = lambda b: b.pin_right() + M1_SPACE + WIRE_HALF - SUPPLY_CONT
+    delays = [Delay(frame, k == 0, k == 2 * stages - 1) for k in range(2 * stages)]
+    middle = [Input(frame)] if stage else []
+    blocks = [inv_y, rail_y, *middle, rail_yn, inv_yn] + delays
+    end = place(blocks, frame, taps, x0)
+
+    # trim loads in the room along the CLK_D bar, which starts at the first driver,
+    # and the rest after the line
+    trims, left = fill(blocks[1:], frame, taps, trim)
+    if left:
+        tail = Trim(frame, left)
+        end = place([tail], frame, taps, end + ACTIV_GAP)
+        trims.append(tail)
+    return blocks, trims, end
+
+
+def draw_core(canvas, frame, taps, blocks, trims, clock_pin=True):
+    """Devices, local wiring, links and bars of a placed converter core."""
     clk_bar = frame.m1(9)
     late_bar = frame.m1(1)
-
-    def build(sites):
-        taps = tap_centres(template, sites)
-        inv_y = Inverter(frame, "X", "Y", mirror=False)
-        rail_y = Rail(frame, "A_B", "X", "H", "M", mirror=False)
-        stage = Input(frame)
-        rail_yn = Rail(frame, "A_T", "X_N", "H_N", "M_N", mirror=True)
-        inv_yn = Inverter(frame, "X_N", "Y_N", mirror=True)
-        inv_yn.keep = lambda b: b.pin_right() + M1_SPACE + WIRE_HALF - SUPPLY_CONT
-        delays = [Delay(frame, k == 0, k == 2 * stages - 1) for k in range(2 * stages)]
-        blocks = [inv_y, rail_y, stage, rail_yn, inv_yn] + delays
-        end = place(blocks, frame, taps, x0)
-
-        # trim loads in the room along the CLK_D bar, which starts at the first driver,
-        # and the rest after the line
-        trims, left = fill(blocks[1:], frame, taps, trim)
-        if left:
-            tail = Trim(frame, left)
-            end = place([tail], frame, taps, end + ACTIV_GAP)
-            trims.append(tail)
-        return taps, blocks, trims, end
-
-    sites = 1
-    for _ in range(4):
-        taps, blocks, trims, end = build(sites)
-        needed = math.ceil((end + x0) / template.site - 1e-9)
-        if needed == sites:
-            break
-        sites = needed
-    else:
-        raise ValueError("converter: the cell width does not settle")
-    inv_y, rail_y, stage, rail_yn, inv_yn = blocks[:5]
-    delays = blocks[5:]
+    stage = next((block for block in blocks if isinstance(block, Input)), None)
+    inv_y, rail_y = blocks[0], blocks[1]
+    rail_yn, inv_yn = blocks[3:5] if stage else blocks[2:4]
+    delays = [block for block in blocks if isinstance(block, Delay)]
+    delays[0].clock_pin = clock_pin
 
     # devices and local wiring
     inv_y.draw(canvas)
     rail_y.draw(canvas, clk_bar, late_bar)
-    stage.draw(canvas)
+    if stage:
+        stage.draw(canvas)
     rail_yn.draw(canvas, clk_bar, late_bar)
     inv_yn.draw(canvas)
     for block in delays:
@@ -485,8 +481,9 @@ def cmos2ddpl_1(template, stages=None, trim=None):
 
     # links on the lower channel track
     link(canvas, frame, inv_y.gx, rail_y.n_node_x, taps)
-    link(canvas, frame, rail_y.data_x, stage.ab_x, taps)
-    link(canvas, frame, stage.at_x, rail_yn.data_x, taps)
+    if stage:
+        link(canvas, frame, rail_y.data_x, stage.ab_x, taps)
+        link(canvas, frame, stage.at_x, rail_yn.data_x, taps)
     link(canvas, frame, rail_yn.n_node_x, inv_yn.gx, taps)
     for a, b in zip(delays, delays[1:]):
         link(canvas, frame, a.out_x, b.gx, taps)
@@ -495,6 +492,32 @@ def cmos2ddpl_1(template, stages=None, trim=None):
     wire2(canvas, rail_y.clk_x, clk_bar, delays[0].gx, clk_bar)
     late_end = max([delays[-1].out_x] + [block.gx for block in trims])
     wire2(canvas, rail_y.late_x, late_bar, late_end, late_bar)
+    return inv_y, rail_y, rail_yn, inv_yn, delays
+
+
+# ---------------------------------------------------------------------------
+# cmos2ddpl_1
+# ---------------------------------------------------------------------------
+
+def cmos2ddpl_1(template, stages=None, trim=None):
+    stages = delayline.stage_count() if stages is None else delayline.check_count(stages)
+    trim = delayline.trim_count() if trim is None else delayline.check_trim(trim)
+    frame = Frame(template)
+    canvas = Canvas("cmos2ddpl_1")
+    x0 = template.get("devices", "activ_clearance")
+
+    sites = 1
+    for _ in range(4):
+        taps = tap_centres(template, sites)
+        blocks, trims, end = core_blocks(frame, taps, x0, stages, trim)
+        needed = math.ceil((end + x0) / template.site - 1e-9)
+        if needed == sites:
+            break
+        sites = needed
+    else:
+        raise ValueError("converter: the cell width does not settle")
+
+    inv_y, _, _, inv_yn, _ = draw_core(canvas, frame, taps, blocks, trims)
 
     # output pins on the top track
     inv_y.pin(canvas)

@@ -16,6 +16,8 @@ LAYERS = {
     "Metal2":     (10, 0),
     "pSD":        (14, 0),
     "Via1":       (19, 0),
+    "Via2":       (29, 0),
+    "Metal3":     (30, 0),
     "NWell":      (31, 0),
     "prBoundary": (189, 0),
 }
@@ -39,6 +41,11 @@ V1_M1       = 0.01
 V1_ENDCAP   = 0.05
 M2_WIDTH    = 0.20
 M2_SPACE    = 0.21
+M2_AREA     = 0.144
+VIA2        = 0.19
+M3_WIDTH    = 0.20
+M3_SPACE    = 0.21
+M3_AREA     = 0.144
 V1_PAD_LENGTH = 0.43
 
 
@@ -202,3 +209,11 @@ def wire2(canvas, x1, y1, x2, y2):
         canvas.rect("Metal2", x1 - h, min(y1, y2) - h, x1 + h, max(y1, y2) + h)
     else:
         raise ValueError("Metal2 wires are horizontal or vertical")
+
+
+def via2(canvas, x, y):
+    """Via2 with Metal2 and Metal3 endcaps; the wires on either side complete the area."""
+    h = VIA2 / 2
+    canvas.rect("Via2", x - h, y - h, x + h, y + h)
+    canvas.rect("Metal2", x - M2_WIDTH / 2, y - h - V1_ENDCAP, x + M2_WIDTH / 2, y + h + V1_ENDCAP)
+    canvas.rect("Metal3", x - h - V1_ENDCAP, y - M3_WIDTH / 2, x + h + V1_ENDCAP, y + M3_WIDTH / 2)

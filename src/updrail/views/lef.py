@@ -16,6 +16,7 @@ from updrail.layout.primitives import LAYERS
 DBU      = 0.001
 BOUNDARY = LAYERS["prBoundary"]
 VIA1     = LAYERS["Via1"]
+VIA2     = LAYERS["Via2"]
 CONT     = LAYERS["Cont"]
 ACTIV    = LAYERS["Activ"]
 GATPOLY  = LAYERS["GatPoly"]
@@ -27,6 +28,13 @@ SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 METALS = (
     ("Metal1", (8, 0),  (8, 25)),
     ("Metal2", (10, 0), (10, 25)),
+    ("Metal3", (30, 0), (30, 25)),
+)
+
+# cut layers and the metals that each joins
+CUTS = (
+    ("Via1", VIA1, "Metal1", "Metal2"),
+    ("Via2", VIA2, "Metal2", "Metal3"),
 )
 
 CELLS = template_module.ROOT / "cells" / "cells.toml"
@@ -143,7 +151,7 @@ def port_names(ports, where):
     return names
 
 
-# Metal1 and Metal2 joined through Via1
+# Metal1 to Metal3 joined through their vias
 @dataclass(eq=False)
 class Net:
     name:   str | None
@@ -174,21 +182,22 @@ def _nets(layout, top, where, names):
     pieces.sort(key=lambda item: (item[0], item[1]))
     parent = list(range(len(pieces)))
 
-    # Via1 joins the Metal1 and Metal2 pieces that both cover it. Every cut goes into
+    # A via joins the pieces of both its metals that cover it. Every cut goes into
     # the view with the metal it touches, so the router keeps its own cuts clear of it.
-    vias, _ = _shapes(layout, top, VIA1)
     cuts, loose = [], []
-    for via in vias.each():
-        touching = [k for k, (_, _, piece) in enumerate(pieces) if not (db.Region(via) & db.Region(piece)).is_empty()]
-        if touching:
-            cuts.append((touching[0], via))
-        else:
-            loose.append(via)
-        hits = [k for k, (_, _, piece) in enumerate(pieces) if _covers(piece, via)]
-        if {pieces[k][0] for k in hits} != {layer for layer, _, _ in METALS}:
-            continue
-        for k in hits[1:]:
-            parent[_find(parent, k)] = _find(parent, hits[0])
+    for cut, layer_pair, below, above in CUTS:
+        vias, _ = _shapes(layout, top, layer_pair)
+        for via in vias.each():
+            touching = [k for k, (_, _, piece) in enumerate(pieces) if not (db.Region(via) & db.Region(piece)).is_empty()]
+            if touching:
+                cuts.append((touching[0], cut, via))
+            else:
+                loose.append((cut, via))
+            hits = [k for k, (on, _, piece) in enumerate(pieces) if on in (below, above) and _covers(piece, via)]
+            if {pieces[k][0] for k in hits} != {below, above}:
+                continue
+            for k in hits[1:]:
+                parent[_find(parent, k)] = _find(parent, hits[0])
 
     # labels name whole nets
     piece_owners, net_owners = {}, {}
@@ -206,7 +215,7 @@ def _nets(layout, top, where, names):
                 if piece_owners.get(k, port) != port:
                     raise LefError(f"{where}: {layer} labels {piece_owners[k]} and {port} short on one piece of metal")
                 if net_owners.get(root, port) != port:
-                    raise LefError(f"{where}: labels {net_owners[root]} and {port} short through Via1 and Metal2")
+                    raise LefError(f"{where}: labels {net_owners[root]} and {port} short through the vias")
                 piece_owners[k] = net_owners[root] = port
 
     # pieces grouped by net
@@ -219,12 +228,12 @@ def _nets(layout, top, where, names):
         for layer, _, piece in members:
             metals[layer].insert(piece)
         rects = sorted((layer, rect) for layer, rects, _ in members for rect in rects)
-        net_cuts = sorted(("Via1", rect) for k, via in cuts if _find(parent, k) == root
-                          for rect in _rects([via], where, "Via1"))
+        net_cuts = sorted((cut, rect) for k, cut, via in cuts if _find(parent, k) == root
+                          for rect in _rects([via], where, cut))
         nets.append(Net(net_owners.get(root), rects, metals, net_cuts))
     if loose:
         nets.append(Net(None, [], {layer: db.Region() for layer, _, _ in METALS},
-                        sorted(("Via1", rect) for rect in _rects(loose, where, "Via1"))))
+                        sorted((cut, rect) for cut, via in loose for rect in _rects([via], where, cut))))
     return sorted(nets, key=lambda net: net.rects)
 
 
