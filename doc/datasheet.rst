@@ -1098,6 +1098,52 @@ section 2 of the architecture, the time from the CLK rise at the flip-flop
 to the first rise of D's rails with the converter that drives D on the same
 clock, is 82 ps at tt and 130 ps at ss, above the hold of every form.
 
-The drawn cell, its Liberty arcs, energy_dff on the extracted cell, the
-strikes on its latch nodes and its hold with unequal loads on D and D_N are
-not built, and they stand on ``signoff/pending``.
+13.1 Layout
+-----------
+
+ddpl_dff_1 is drawn in the reset form by ``updrail.layout.flipflop`` on the
+5.04 um row and finished by the ring pass. Its schematic
+``cells/ddpl_dff_1.spice`` and node list are the reset form's, written by
+``updrail.circuits.dff``. The cell is 275 sites wide (132.00 um, 665.28 um2)
+and holds the 208 devices of the schematic, against 52.62 um2 of the kit's
+sg13g2_dfrbp_1.
+
+Each subcircuit instance is drawn as pairs of PMOS and NMOS chains from one
+x. An output whose PMOS and NMOS regions lie at the same x is joined across
+the channel by one Metal1 spine, and gates of one net at the same x are
+joined in the channel as in the other cells. A region with a signal contact
+is 0.69 um long between gates and 0.50 um at a chain's end, so that its
+Metal2 clears the Metal2 of the gates beside it. The transmission gates of
+the parity crossing and of the parity latches, whose PMOS and NMOS gates are
+driven in opposite senses, have their NMOS chain placed after the PMOS
+chain. In the master arbiter, the regions between the two branches are
+0.76 um long, which keeps the precharged nodes of D and D_N 1.02 um apart.
+Both converters are drawn by the converter's own code without the input
+stage, the internal one with 1 stage and no trim, the output one with 3
+stages and trim 8.
+
+The parts are joined on ten horizontal Metal3 tracks, one over each Metal1
+track from 0.63 um to 4.41 um, with a vertical Metal2 stub and Via2 at each
+terminal. This is the kit's preferred direction for both layers. The track
+router ``updrail.layout.tracks`` gives each net one track, takes the track
+that needs the least Metal2, and rips up and routes again the nets in the
+way of one that finds none, at most 400 times. Metal2 stays 0.36 um from
+the rails' centre lines, and the LEF covers the Metal3 as pins and
+obstructions. The pins D, D_N, CLK and QC lie on the upper channel track,
+and Q and Q_N on the top track as the converter's outputs do.
+
+The guard deck, which reads Via2 and Metal3 in a cell's own netlist, finds
+no ring, tap or keep-out fault and spaces the precharged nodes of D and D_N
+1.020 um apart (XMA.NA to XMA.NB) and those of Q and Q_N 1.310 um apart
+(``doc/guard.txt``). signoff's drc, abutment (with every other row cell),
+lvs, pex, lef and original checks pass on the cell in a run of
+``signoff run --only drc,abutment,lvs,pex,lef,original`` on a configuration
+that lists the library's cells and ddpl_dff_1 with the library's settings,
+made on the GDS of commit 5685065, where pex gives 196.8 fF of wiring
+capacitance. ddpl_dff_1 is not yet in the
+library's own sign-off configuration, because its Liberty, its Verilog
+model and its decode-bench cases are not written.
+
+The cell's Liberty arcs, energy_dff on the extracted cell, the strikes on
+its latch nodes and its hold with unequal loads on D and D_N are not built,
+and they stand on ``signoff/pending``.
