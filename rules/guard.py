@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import itertools
 import math
 import re
 import sys
@@ -53,6 +54,9 @@ ROUTING = {
 
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 SIZE_TOLERANCE = 0.01
+
+# most nets matched by a guess whose orders the deck tries again (6! = 720 compares)
+AMBIGUOUS_NETS = 6
 
 
 class DeckError(ValueError):
@@ -381,7 +385,31 @@ def extract(layout, top, sch):
     netlist.make_top_level_pins()
     netlist.purge()
     lvs.reference = sch
-    return lvs, lvs.compare(db.NetlistComparer()), (p_sd, n_sd)
+    matched = lvs.compare(db.NetlistComparer()) or resolve_ambiguity(lvs)
+    return lvs, matched, (p_sd, n_sd)
+
+
+def resolve_ambiguity(lvs, most=AMBIGUOUS_NETS):
+    """Compare again with the nets that the comparer matched by a guess given to each other in every
+    other order. KLayout's comparer pairs nets that look alike to some depth by a guess and does not
+    go back when devices then disagree; the flip-flop's parity crossing is such a case."""
+    guessed, circuits = [], None
+    for pair in lvs.xref().each_circuit_pair():
+        circuits = (pair.first(), pair.second())
+        guessed += [(net.first(), net.second()) for net in lvs.xref().each_net_pair(pair)
+                    if net.status() == db.NetlistCrossReference.MatchWithWarning]
+    if not guessed or len(guessed) > most or None in circuits:
+        return False
+    layout_nets = [a for a, _ in guessed]
+    for order in itertools.permutations([b for _, b in guessed]):
+        if list(order) == [b for _, b in guessed]:
+            continue
+        comparer = db.NetlistComparer()
+        for a, b in zip(layout_nets, order):
+            comparer.same_nets(*circuits, a, b)
+        if lvs.compare(comparer):
+            return True
+    return False
 
 
 def diffusion(lvs, layers, net):

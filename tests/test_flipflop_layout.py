@@ -101,3 +101,44 @@ def test_the_device_count_matches_the_schematic(drawn):
     gates = (db.Region(drawn.cell.begin_shapes_rec(drawn.index["Activ"])) &
              db.Region(drawn.cell.begin_shapes_rec(drawn.index["GatPoly"]))).merged()
     assert gates.count() == len(flat_devices(dff.cell_paths()[0]))
+
+
+# ---------------------------------------------------------------------------
+# Pins and shields
+# ---------------------------------------------------------------------------
+
+def test_every_pin_has_its_tracks():
+    pins = [port for port in dff.PORTS if port not in flipflop.SUPPLIES]
+    assert sorted(flipflop.PIN_TRACKS) == sorted(pins)
+    assert {flipflop.pin_signal(pin) for pin in pins} == {"D", "CLK", "Q", "QC"}
+    assert flipflop.pin_signal("XMA.NA") is None and flipflop.pin_signal("VDD") is None
+
+
+def test_the_clock_track_lies_a_pin_distance_below_every_other_pin_track(t):
+    frame = flipflop.Frame(t)
+    clock = frame.m1(flipflop.PIN_TRACKS["CLK"][0])
+    for pin, listed in flipflop.PIN_TRACKS.items():
+        if pin != "CLK":
+            assert min(frame.m1(k) for k in listed) - clock >= flipflop.PIN_DISTANCE - 1e-9
+
+
+@pytest.mark.parametrize("covers, gaps", [
+    ([], [(0.0, 10.0)]),
+    ([(0.0, 10.0)], []),
+    ([(-1.0, 4.0), (6.0, 12.0)], [(4.0, 6.0)]),
+    ([(6.0, 12.0), (-1.0, 4.0)], [(4.0, 6.0)]),
+    ([(2.0, 3.0)], [(0.0, 2.0), (3.0, 10.0)]),
+])
+def test_uncovered_stretches(covers, gaps):
+    assert flipflop.uncovered(0.0, 10.0, covers) == gaps
+
+
+def test_every_pin_track_beside_the_clock_is_shielded_or_covered(t):
+    _, routed = flipflop.drawing(t)
+    clock_y, clock_low, clock_high, _ = routed["CLK"]
+    for name in flipflop.SHIELDED:
+        y, x1, x2, _ = routed[name]
+        low, high = max(x1, clock_low), min(x2, clock_high)
+        covers = [(a, b) for other, (track, a, b, _) in routed.items()
+                  if other not in (name, "CLK") and min(y, clock_y) < track < max(y, clock_y)]
+        assert flipflop.uncovered(low, high, covers) == []

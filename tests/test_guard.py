@@ -460,3 +460,30 @@ def test_netlist_without_the_cell_fails(tmp_path):
     netlist.write_text(EXTRACTED.replace("ddpl_nand2_1", "ddpl_xor2_1"))
     with pytest.raises(guard.DeckError, match="no subcircuit ddpl_nand2_1"):
         guard.netlist_nodes(netlist, "ddpl_nand2_1", ROOT / "cells")
+
+
+# ---------------------------------------------------------------------------
+# Nets matched by a guess
+# ---------------------------------------------------------------------------
+
+def test_the_flip_flop_matches_its_schematic_through_its_parity_crossing(tmp_path):
+    from updrail.layout import flipflop
+
+    path = tmp_path / "ddpl_dff_1.gds"
+    flipflop.ddpl_dff_1(template.load()).write(path)
+    cell = guard.Cell(path, "ddpl_dff_1")
+    schematic, _ = guard.schematic(ROOT / "cells" / "ddpl_dff_1.spice", "ddpl_dff_1")
+    _, matched, _ = guard.extract(cell.layout, cell.top, schematic)
+    assert matched
+
+
+class NoGuess:
+    def xref(self):
+        return self
+
+    def each_circuit_pair(self):
+        return []
+
+
+def test_no_guessed_nets_leave_the_mismatch_standing():
+    assert guard.resolve_ambiguity(NoGuess()) is False

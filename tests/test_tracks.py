@@ -124,3 +124,56 @@ def test_crossed_columns_are_ripped_up_and_routed():
         for second in canvas_free:
             if first is not second and abs(first[0] - second[0]) < 0.41:
                 assert tracks._apart(first, second, 0.21)
+
+
+# ---------------------------------------------------------------------------
+# Pin signals and allowed tracks
+# ---------------------------------------------------------------------------
+
+def test_a_net_keeps_to_its_allowed_tracks():
+    a = Net("A", [Terminal("A", 1.0, 3.45, 3.6), Terminal("A", 4.0, 3.5, 3.6)], allowed=(1.47,))
+    routed = tracks.route([a], Board(TRACKS, BAND))
+    assert routed["A"][0] == 1.47
+
+
+def test_a_net_whose_allowed_tracks_are_all_blocked_fails():
+    board = Board(TRACKS, BAND, foreign_m2=[(1.2, 0.36, 1.4, 4.68)])
+    a = Net("A", [Terminal("A", 1.0, 1.455, 1.89), Terminal("A", 5.0, 1.455, 1.89)], allowed=(1.47,))
+    with pytest.raises(RouteError, match="net A"):
+        tracks.route([a], board)
+
+
+@pytest.mark.parametrize("first, second", [("CLK", "Q"), ("Q", "CLK")])
+def test_two_pin_signals_keep_their_distance_in_either_order(first, second):
+    nets = {"CLK": Net("CLK", [Terminal("CLK", 1.0, 1.455, 1.89), Terminal("CLK", 9.0, 1.455, 1.89)],
+                       signal="CLK", allowed=(1.47,)),
+            "Q": Net("Q", [Terminal("Q", 2.0, 1.455, 2.945), Terminal("Q", 8.0, 1.455, 2.945)],
+                     signal="Q", allowed=(1.89, 2.31, 2.73))}
+    routed = tracks.route([nets[first], nets[second]], Board(TRACKS, BAND, pin_distance=1.26))
+    assert routed["Q"][0] - routed["CLK"][0] >= 1.26 - 1e-9
+
+
+def test_one_signal_may_lie_beside_itself():
+    nets = [Net("Q", [Terminal("Q", 1.0, 1.455, 1.89), Terminal("Q", 9.0, 1.455, 1.89)], signal="Q", allowed=(1.47,)),
+            Net("Q_N", [Terminal("Q_N", 2.0, 1.455, 2.945), Terminal("Q_N", 8.0, 1.455, 2.945)], signal="Q",
+                allowed=(1.89,))]
+    routed = tracks.route(nets, Board(TRACKS, BAND, pin_distance=1.26))
+    assert (routed["Q"][0], routed["Q_N"][0]) == (1.47, 1.89)
+
+
+def test_pin_signals_too_close_on_their_only_tracks_fail():
+    nets = [Net("CLK", [Terminal("CLK", 1.0, 1.455, 1.89), Terminal("CLK", 9.0, 1.455, 1.89)], signal="CLK",
+                allowed=(1.47,)),
+            Net("Q", [Terminal("Q", 2.0, 1.455, 2.945), Terminal("Q", 8.0, 1.455, 2.945)], signal="Q",
+                allowed=(1.89,))]
+    with pytest.raises(RouteError):
+        tracks.route(nets, Board(TRACKS, BAND, pin_distance=1.26), rips=20)
+
+
+def test_fixed_metal2_of_the_terminal_itself_is_no_obstacle():
+    # the fixed drop at x 1.0 is the terminal's own; a wall of another net stands beside it
+    board = Board(TRACKS, BAND, foreign_m2=[(0.9, 1.34, 1.1, 4.09)])
+    v, box = tracks.stub(board, Terminal("A", 1.0, 1.44, 3.99, kind="m2"), 0.63)
+    assert v is None and box[1] <= 0.63 - tracks.PAD + 1e-9
+    board = Board(TRACKS, BAND, foreign_m2=[(0.9, 1.34, 1.1, 4.09), (1.25, 0.36, 1.45, 1.2)])
+    assert tracks.stub(board, Terminal("A", 1.0, 1.44, 3.99, kind="m2"), 0.63) is False

@@ -7,7 +7,7 @@ import math
 from ..circuits import delayline, dff
 from . import converters, ring, tracks
 from .pieces import Frame, draw, strap
-from .primitives import CONT, M1_ENDCAP, Canvas, Chain, cont_rows, gate_pad, wire
+from .primitives import CONT, M1_ENDCAP, Canvas, Chain, cont_rows, gate_pad, via1, wire, wire2
 
 ACTIV_GAP  = 0.21
 END        = 0.34
@@ -29,6 +29,11 @@ P_DIFF_M1  = (3.27, 4.62)
 N_DIFF_M1  = (0.42, 1.13)
 N_GATE_M1  = (1.31, 2.035)
 P_GATE_M1  = (2.22, 3.09)
+
+# top of a VSS strap that rises across the channel as a shield, and the lower
+# end of the output converter's VDD shield in Metal2
+SHIELD_TOP    = 2.75
+SUPPLY_SHIELD = 2.4
 
 # Metal3 tracks, one per Metal1 track whose Via2 keeps its Metal2 off the rails' keep-out
 TRACKS     = range(1, 11)
@@ -58,13 +63,19 @@ APART = "apart"
 # branch is a precharged node of the other rail.
 RAIL_GAP = 0.76
 
+# The NOR3 that reads Q, Q_N and CLK keeps its clock gate this far from the gate
+# of Q_N, whose coupling to CLK is a pin load, and on the side away from the
+# output converter, so that the tracks of Q and Q_N do not pass over it. The VSS
+# strap between the two (marked !) rises across the channel as a shield.
+CLOCK_GAP = 2.4
+
 PARTS = {
     "ddpl_dff_clkinv": [(1.12, ["Y*", "A", "VDD"], 0.74, ["Y*", "A", "VSS"])],
     "ddpl_dff_inv":    [(0.5, ["Y*", "A", "VDD"], 0.3, ["Y*", "A", "VSS"])],
     "ddpl_dff_latch":  [(0.5, ["Q*", "S_N", "VDD", "QB", "Q"], 0.5, ["Q*", "S_N", "(NQ)", "QB", "VSS"]),
                         (0.5, ["QB*", "R_N", "VDD", "Q", "QB"], 0.5, ["QB*", "R_N", "(NB)", "Q", "VSS"])],
-    "ddpl_dff_nor3":   [(1.0, ["VDD", "A", "(P1)", "B", "(P2)", "C", "Y*"],
-                         0.3, ["VSS", "A", "Y", "B", "VSS", "C", "Y*"])],
+    "ddpl_dff_nor3":   [(1.0, ["Y*", "C", f"(P2):{CLOCK_GAP}", "B", "(P1)", "A", "VDD"],
+                         0.3, ["Y*", "C", f"VSS!:{CLOCK_GAP}", "B", "Y", "A", "VSS"])],
     "ddpl_dff_arbiter": [(1.0, ["E*", "A_N", "(E1)", "A", "VDD"], 0.3, ["E*", "A_N", "VSS", "A", "E"]),
                          (1.0, ["VDD", "EN", "(H1)", "E", "H2"], 0.3, ["NA", "EN", f"VSS:{RAIL_GAP}", "EN", "NB"]),
                          (1.0, ["NB*", "A_N", f"H2:{RAIL_GAP}", "A", "NA*"],
@@ -98,8 +109,25 @@ PORTS = {
 CONVERTERS = {dff.FAST: ("A_T", "A_B", "CLK", "Y", "Y_N"), dff.OUTPUT: ("A_T", "A_B", "CLK", "Y", "Y_N")}
 
 # left to right; a name in brackets is a pin slot
-ORDER = ["[D]", "[D_N]", "[CLK]", "XMA", "XMP", "XMZ", "XCB", "XMC", "XSA", "XEM", "XQL", "XQC", "[QC]", "XQM",
-         "XQX", "XQK", "XQD", "XQE", "XP", "XSP", "XSZ", "XEN", "XEQ", "XOC"]
+# Left to right; a name in brackets is a pin slot. The clock's users and every
+# pin lie at the left end, so the pins' tracks are short and few run beside CLK.
+ORDER = ["[D]", "[D_N]", "[CLK]", "XMA", "XCB", "XEQ", "XOC", "XMZ", "XMP", "XSP", "XSZ", "XEN", "XMC", "XEM",
+         "XSA", "XP", "XQX", "XQK", "XQD", "XQE", "XQL", "XQC", "[QC]", "XQM"]
+
+# parts drawn in a room between a converter's rails, by host
+HOSTED = {}
+
+# Metal3 tracks of the pins: CLK on the lowest track and the data pins on the
+# two highest, so that no pin's track runs near another pin signal's, and any
+# two pin signals' tracks that run side by side keep PIN_DISTANCE apart
+PIN_TRACKS   = {"CLK": (1,), "D": (10, 9, 8, 7), "D_N": (10, 9, 8, 7), "Q": (10, 9, 8, 7, 6, 5),
+                "Q_N": (5,), "QC": (10, 9, 8, 7, 6, 5)}
+PIN_DISTANCE = 1.6
+
+# pin nets whose tracks get VSS shields where they run beside the clock's, and
+# how far a shield may run on past its stretch to reach a VSS strap
+SHIELDED     = ("D", "D_N", "Q", "Q_N")
+SHIELD_REACH = 6.0
 
 SUPPLIES = ("VDD", "VSS")
 
@@ -119,10 +147,17 @@ def instances(form=dff.CHOSEN):
         if len(nets) != len(ports):
             raise FlipFlopError(f"{name}: {len(nets)} nets for {len(ports)} ports of {subckt}")
         found[name] = (subckt, dict(zip(ports, nets)))
-    listed = [item for item in ORDER if not item.startswith("[")]
+    listed = [item for item in ORDER if not item.startswith("[")] + list(HOSTED)
     if sorted(listed) != sorted(found):
         raise FlipFlopError(f"placement order {sorted(listed)} does not hold the instances {sorted(found)}")
     return found
+
+
+def pin_signal(net):
+    """The signal of a pin net (a rail pair is one signal), or None for an inner net."""
+    if net not in dff.PORTS or net in SUPPLIES:
+        return None
+    return net[:-2] if net.endswith("_N") else net
 
 
 def global_net(instance, mapping, local):
@@ -138,7 +173,7 @@ def global_net(instance, mapping, local):
 # ---------------------------------------------------------------------------
 
 def bare(net):
-    return net.split(":")[0].strip("()*")
+    return net.split(":")[0].strip("()*!")
 
 
 def stated_length(net):
@@ -195,6 +230,7 @@ def placed_pair(pair, frame, x, taps):
         centres = [g["centre"] for chain in chains for g in chain.gates]
         centres += [p.cont_x(i) for i in range(len(p_nets) // 2 + 1)
                     if not apart and "*" in p_nets[2 * i] and i < len(n_nets) // 2 + 1]
+        centres += [chains[1].cont_x(i) for i in range(len(n_nets) // 2 + 1) if "!" in n_nets[2 * i]]
         hits = near_tap(centres, taps, TAP_KEEP)
         if not hits:
             return chains
@@ -225,8 +261,9 @@ class Part:
         return global_net(self.name, self.mapping, bare(local))
 
     def draw(self, canvas):
-        """Devices, supply straps, spines and joined gates; returns the terminals of the signal nets."""
-        terminals = []
+        """Devices, supply straps, spines and joined gates; returns the terminals of the signal nets.
+        The VSS straps are kept as places where shields meet VSS."""
+        terminals, self.grounds = [], []
         for p, n in self.pairs:
             terminals += self.draw_pair(canvas, p, n)
         return terminals
@@ -248,7 +285,8 @@ class Part:
                 strap(canvas, n, index, frame, "up", to=frame.p_bottom)
                 x = strap(canvas, p, index, frame, "down", to=frame.n_top)
                 p_top = contact_top(p, frame, align="low")
-                terminals.append(tracks.Terminal(self.net(p_net), x, N_DIFF[0], top, m1=(N_DIFF[0], p_top)))
+                n_low = round(cont_rows(n.bottom + 0.07, n.top - 0.07, "high")[0] - CONT / 2 - M1_ENDCAP, 4)
+                terminals.append(tracks.Terminal(self.net(p_net), x, N_DIFF[0], top, m1=(n_low, p_top)))
                 spines.add(index)
         for chain, supply in ((p, "VDD"), (n, "VSS")):
             for index, region in enumerate(chain.regions):
@@ -256,8 +294,13 @@ class Part:
                 if index in spines or not region["contacted"]:
                     continue
                 if net == supply:
-                    strap(canvas, chain, index, frame, "up" if supply == "VDD" else "down",
-                          to=frame.template.height if supply == "VDD" else 0.0)
+                    x = strap(canvas, chain, index, frame, "up" if supply == "VDD" else "down",
+                              to=frame.template.height if supply == "VDD" else 0.0)
+                    if "!" in chain.nets[2 * index]:
+                        wire(canvas, x, chain.bottom, x, SHIELD_TOP)
+                    if supply == "VSS":
+                        self.grounds.append(tracks.Terminal("VSS", x, *N_DIFF, m1=(0.0, 0.0), m1_area=M1_AREA,
+                                                            room=N_DIFF_M1))
                 elif net in SUPPLIES:
                     raise FlipFlopError(f"{self.name}: {net} diffusion in a {chain.kind} chain")
                 elif chain.kind == "p":
@@ -305,16 +348,28 @@ def contact_top(chain, frame, align="high"):
 # ---------------------------------------------------------------------------
 
 class Converter:
-    """The converter's core without its input stage, drawn by the converter's own code."""
+    """The converter's core without its input stage, drawn by the converter's own code;
+    an inner part, if any, is drawn in a room between the rails."""
 
-    def __init__(self, frame, name, mapping, stages, trim, pins):
+    def __init__(self, frame, name, mapping, stages, trim, pins, inner=None):
         self.frame, self.name, self.mapping = frame, name, mapping
-        self.stages, self.trim, self.pins = stages, trim, pins
+        self.stages, self.trim, self.pins, self.inner = stages, trim, pins, inner
 
     def place(self, x0, taps):
-        self.blocks, self.trims, self.x1 = converters.core_blocks(self.frame, taps, x0, self.stages, self.trim,
-                                                                  stage=False)
-        return self.x1
+        room = None
+        if self.inner:
+            room = self.inner.place(0.0, []) + 2 * ACTIV_GAP
+        for _ in range(len(taps) + 2):
+            self.blocks, self.trims, self.x1 = converters.core_blocks(self.frame, taps, x0, self.stages, self.trim,
+                                                                      stage=False, room=room)
+            if not self.inner:
+                return self.x1
+            space = self.blocks[2]
+            end = self.inner.place(space.x0 + ACTIV_GAP, taps)
+            if end + ACTIV_GAP <= space.x1 + 1e-6:
+                return self.x1
+            room = round(room + end + ACTIV_GAP - space.x1, 4)
+        raise FlipFlopError(f"{self.name}: its inner part does not fit between the rails")
 
     def draw(self, canvas, taps):
         frame = self.frame
@@ -326,6 +381,26 @@ class Converter:
             inv_y.out, inv_yn.out = self.mapping["Y"], self.mapping["Y_N"]
             inv_y.pin(canvas)
             inv_yn.pin(canvas)
+        # A VDD wire in Metal2 on the supply strap of the Y_N inverter stands between the
+        # rail's clock drop and the Metal2 that takes Y_N to its track.
+        if self.pins:
+            x = inv_yn.p.cont_x(1 - inv_yn.out_index)
+            via1(canvas, x, P_DIFF[0])
+            wire2(canvas, x, SUPPLY_SHIELD, x, P_DIFF[0])
+
+        inner = self.inner.draw(canvas) if self.inner else []
+        self.grounds = self.inner.grounds if self.inner else []
+
+        # The inner part's clock gates meet the clock bar above them in Metal2, so that
+        # the clock's track ends before the room and no pin track runs beside it there.
+        clock = [t for t in inner if t.net == self.mapping["CLK"]]
+        for terminal in clock:
+            if terminal.m1 is not None or terminal.hi != P_GATE[1]:
+                raise FlipFlopError(f"{self.inner.name}: its clock gate at x {terminal.x:.3f} is not joined across "
+                                    f"the channel, so it cannot meet the clock bar")
+            via1(canvas, terminal.x, terminal.hi)
+            wire2(canvas, terminal.x, terminal.hi, terminal.x, frame.m1(9))
+        inner = [t for t in inner if t not in clock]
         boxes = {(b.left, b.bottom, b.right, b.top) for b in (s.box for s in canvas.cell.shapes(layer).each())}
         self.m2 = [tuple(v / 1000 for v in box) for box in sorted(boxes - before)]
 
@@ -336,7 +411,7 @@ class Converter:
                      tracks.Terminal(m["Y"], inv_y.out_x, P_DIFF[0], top),
                      tracks.Terminal(m["Y_N"], inv_yn.out_x, P_DIFF[0], top),
                      tracks.Terminal(m["CLK"], rail_y.clk_x, frame.n_pad_y, frame.m1(9), kind="m2")]
-        return terminals
+        return terminals + inner
 
 
 # ---------------------------------------------------------------------------
@@ -384,11 +459,12 @@ def pieces(frame, form=dff.CHOSEN):
             placed.append(PinSlot(frame, item.strip("[]")))
             continue
         subckt, mapping = found[item]
+        inner = [Part(frame, name, *found[name]) for name, host in HOSTED.items() if host == item]
         if subckt == dff.FAST:
             placed.append(Converter(frame, item, mapping, *fast, pins=False))
         elif subckt == dff.OUTPUT:
-            placed.append(Converter(frame, item, mapping, *output, pins=True))
-        else:
+            placed.append(Converter(frame, item, mapping, *output, pins=True, inner=inner[0] if inner else None))
+        elif item not in HOSTED:
             placed.append(Part(frame, item, subckt, mapping))
     return placed
 
@@ -411,7 +487,69 @@ def layout(template, form=dff.CHOSEN):
     raise FlipFlopError("the flip-flop's width does not settle")
 
 
+def uncovered(low, high, covers):
+    """Parts of low..high that no interval of covers spans."""
+    gaps, x = [], low
+    for a, b in sorted(covers):
+        if a > x:
+            gaps.append((x, min(a, high)))
+        x = max(x, b)
+        if x >= high:
+            break
+    if x < high:
+        gaps.append((x, high))
+    return [(a, b) for a, b in gaps if b > a]
+
+
+def shields(board, routed, grounds):
+    """VSS wires on free tracks between the clock's track and each pin track beside it.
+
+    Magic's sidewall coupling reaches 8 um but stops at the nearest facing wire,
+    so wherever no other net lies between two pin tracks, a VSS wire is put in
+    to take their coupling onto the supply, which is the same in every cycle."""
+    added = {}
+    clock_y, clock_low, clock_high, _ = routed["CLK"]
+    for name in SHIELDED:
+        y, x1, x2, _ = routed[name]
+        low, high = max(x1, clock_low), min(x2, clock_high)
+        between = [t for t in board.tracks if min(y, clock_y) < t < max(y, clock_y)]
+        covers = [(a, b) for t in between for owner, a, b in board.m3[t]]
+        for k, (a, b) in enumerate(uncovered(low, high, covers)):
+            net = place_shield(board, f"VSS.{name}.{k}", between, a, b, grounds)
+            if net is None:
+                raise FlipFlopError(f"no VSS shield fits between CLK and {name} from x {a:.3f} to {b:.3f}")
+            added[net[0]] = net[1]
+    return added
+
+
+def place_shield(board, name, between, a, b, grounds):
+    """One VSS wire over a..b on one of the tracks, tied to the nearest VSS strap that can reach it."""
+    for track in between:
+        for ground in sorted(grounds, key=lambda g: max(a - g.x, g.x - b, 0.0)):
+            x1 = min(a, ground.x) - tracks.PAD
+            x2 = max(b, ground.x) + tracks.PAD
+            if x2 - x1 > b - a + SHIELD_REACH:
+                break
+            if not board.m3_clear(name, track, x1, x2):
+                continue
+            found = tracks.stub(board, ground, track)
+            if found is False:
+                continue
+            v, box = found
+            joins = [(ground, v, box)]
+            board.m3[track].append((name, x1, x2))
+            board.m2.append((name, box))
+            board.m1 += [(name, m1) for m1 in tracks.m1_boxes(ground, v)]
+            return name, (track, x1, x2, joins)
+    return None
+
+
 def ddpl_dff_1(template):
+    return drawing(template)[0]
+
+
+def drawing(template):
+    """The flip-flop's canvas, with the routed nets by name."""
     frame, taps, placed, sites = layout(template)
     canvas = Canvas(dff.CELL)
 
@@ -425,11 +563,15 @@ def ddpl_dff_1(template):
 
     nets = {}
     for terminal in terminals:
-        nets.setdefault(terminal.net, tracks.Net(terminal.net)).terminals.append(terminal)
+        signal = pin_signal(terminal.net)
+        allowed = tuple(frame.m1(k) for k in PIN_TRACKS[terminal.net]) if signal else None
+        nets.setdefault(terminal.net, tracks.Net(terminal.net, signal=signal, allowed=allowed)).terminals.append(terminal)
     keepout = template.get("rails", "keepout")
-    board = tracks.Board([frame.m1(k) for k in TRACKS], (keepout, template.height - keepout), foreign)
+    board = tracks.Board([frame.m1(k) for k in TRACKS], (keepout, template.height - keepout), foreign, PIN_DISTANCE)
     routed = tracks.route(list(nets.values()), board)
+    grounds = [g for piece in placed for g in getattr(piece, "grounds", [])]
+    routed.update(shields(board, routed, grounds))
     tracks.draw(canvas, routed)
 
     ring.apply(canvas, template, sites * template.site)
-    return canvas
+    return canvas, routed

@@ -43,6 +43,8 @@ class Net:
     name:      str
     terminals: list = field(default_factory=list)
     track:     float = None
+    signal:    str = None
+    allowed:   tuple = None
 
     @property
     def span(self):
@@ -67,20 +69,39 @@ def _snap(value):
 class Board:
     """Metal2 and Metal3 already taken, by net, with the Metal2 band that every wire keeps to."""
 
-    def __init__(self, tracks, m2_band, foreign_m2=()):
+    def __init__(self, tracks, m2_band, foreign_m2=(), pin_distance=0.0):
         self.tracks = list(tracks)
         self.m2_band = m2_band
         self.m2 = [("", box) for box in foreign_m2]
         self.m1 = []
         self.m3 = {y: [] for y in self.tracks}
+        self.pin_distance = pin_distance
+        self.signals = {}
+
+    def pin_neighbours(self, net, y, x1, x2):
+        """Nets of other pin signals whose tracks run beside the net's within pin_distance."""
+        if net.signal is None:
+            return set()
+        found = set()
+        for other_y, listed in self.m3.items():
+            if abs(other_y - y) >= self.pin_distance - EPS:
+                continue
+            for owner, a, b in listed:
+                signal = self.signals.get(owner)
+                if owner != net.name and signal is not None and signal != net.signal and a < x2 and x1 < b:
+                    found.add(owner)
+        return found
 
     def m1_clear(self, net, boxes):
         return all(owner == net or _apart(box, other, M1_SPACE) for box in boxes for owner, other in self.m1)
 
-    def m2_clear(self, net, box):
+    def m2_clear(self, net, box, own=None):
+        """True when the box keeps the band and clears every other net's Metal2; fixed Metal2
+        that overlaps own is the net's own."""
         if box[1] < self.m2_band[0] - EPS or box[3] > self.m2_band[1] + EPS:
             return False
-        return all(owner == net or _apart(box, other, M2_SPACE) for owner, other in self.m2)
+        return all(owner == net or _apart(box, other, M2_SPACE) or
+                   (not owner and own is not None and not _apart(own, other, 0.0)) for owner, other in self.m2)
 
     def m3_clear(self, net, y, x1, x2):
         return all(owner == net or x2 + M3_SPACE <= a + EPS or b + M3_SPACE <= x1 + EPS
@@ -95,16 +116,16 @@ def _stub_box(x, y1, y2):
     return (x - M2_WIDTH / 2, min(y1, y2), x + M2_WIDTH / 2, max(y1, y2))
 
 
-def _lengthened(board, net, x, low, high):
+def _lengthened(board, net, x, low, high, own=None):
     """A Metal2 stub covering low..high, lengthened to the kit's least area, or None."""
     if high - low >= M2_LONG - EPS:
         box = _stub_box(x, low, high)
-        return box if board.m2_clear(net, box) else None
+        return box if board.m2_clear(net, box, own) else None
     short = M2_LONG - (high - low)
     for share in (0.5, 0.0, 1.0, 0.25, 0.75):
         below = _snap(short * share)
         box = _stub_box(x, low - below, high + (short - below) + STEP)
-        if board.m2_clear(net, box):
+        if board.m2_clear(net, box, own):
             return box
     return None
 
@@ -146,7 +167,10 @@ def stub(board, terminal, y):
         if terminal.lo + PAD - EPS <= y <= terminal.hi - PAD + EPS:
             return None, None
         low, high = (terminal.hi - PAD, y + PAD) if y > terminal.hi - PAD else (y - PAD, terminal.lo + PAD)
-        box = _lengthened(board, terminal.net, terminal.x, low, high)
+
+        # the terminal's own Metal2, drawn by another generator, is no obstacle to its extension
+        own = _stub_box(terminal.x, terminal.lo, terminal.hi)
+        box = _lengthened(board, terminal.net, terminal.x, low, high, own)
         return (None, box) if box else False
     for v in _m1_via_points(terminal, y):
         if not board.m1_clear(terminal.net, m1_boxes(terminal, v)):
@@ -172,7 +196,9 @@ def _m3_extent(net):
 
 def _attempt(board, net, y, x1, x2):
     """(cost, joins) of the net on the track at y, or None where a terminal cannot reach it."""
-    if not board.m3_clear(net.name, y, x1, x2):
+    if net.allowed is not None and y not in net.allowed:
+        return None
+    if not board.m3_clear(net.name, y, x1, x2) or board.pin_neighbours(net, y, x1, x2):
         return None
     joins, cost = [], 0.0
     for terminal in net.terminals:
@@ -188,6 +214,7 @@ def _attempt(board, net, y, x1, x2):
 def _blockers(board, net, y, x1, x2):
     """Nets whose wires stand in the way of the net on the track at y, or None where a fixed shape does."""
     owners = {owner for owner, a, b in board.m3[y] if owner != net.name and not (x2 + M3_SPACE <= a or b + M3_SPACE <= x1)}
+    owners |= board.pin_neighbours(net, y, x1, x2)
     for terminal in net.terminals:
         if terminal.kind == "m2":
             if terminal.lo + PAD - EPS <= y <= terminal.hi - PAD + EPS:
@@ -216,6 +243,7 @@ def _blockers(board, net, y, x1, x2):
 
 def _commit(board, net, y, x1, x2, joins):
     board.m3[y].append((net.name, x1, x2))
+    board.signals[net.name] = net.signal
     for terminal, v, box in joins:
         if box:
             board.m2.append((net.name, box))
@@ -230,12 +258,14 @@ def _rip(board, name):
         board.m3[y] = [item for item in board.m3[y] if item[0] != name]
 
 
-def route(nets, board, rips=400):
+def route(nets, board, rips=3000):
     """Give every net of two or more terminals one Metal3 track; returns {net: (y, x1, x2, joins)}.
 
     Nets go longest first, each on the track that needs the least Metal2. A net
     that finds no track takes the one with the fewest nets in its way, which are
-    ripped up and routed again, at most `rips` times in all."""
+    ripped up and routed again, at most `rips` times in all. Nets of two pin
+    signals keep the board's pin_distance between their tracks where they run
+    side by side, because their coupling is a pin's load that no balance removes."""
     by_name = {n.name: n for n in nets if len(n.terminals) > 1}
     queue = sorted(by_name.values(), key=lambda n: (-(n.span[1] - n.span[0]), n.name))
     routed, ripped, history = {}, 0, {}
@@ -252,6 +282,8 @@ def route(nets, board, rips=400):
 
         choices = []
         for y in board.tracks:
+            if net.allowed is not None and y not in net.allowed:
+                continue
             owners = _blockers(board, net, y, x1, x2)
             if owners:
                 choices.append((len(owners) + history.get((net.name, y), 0), y, sorted(owners)))
