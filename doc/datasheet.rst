@@ -1104,7 +1104,7 @@ clock, is 82 ps at tt and 130 ps at ss, above the hold of every form.
 ddpl_dff_1 is drawn in the reset form by ``updrail.layout.flipflop`` on the
 5.04 um row and finished by the ring pass. Its schematic
 ``cells/ddpl_dff_1.spice`` and node list are the reset form's, written by
-``updrail.circuits.dff``. The cell is 275 sites wide (132.00 um, 665.28 um2)
+``updrail.circuits.dff``. The cell is 263 sites wide (126.24 um, 636.25 um2)
 and holds the 208 devices of the schematic, against 52.62 um2 of the kit's
 sg13g2_dfrbp_1.
 
@@ -1127,22 +1127,54 @@ track from 0.63 um to 4.41 um, with a vertical Metal2 stub and Via2 at each
 terminal. This is the kit's preferred direction for both layers. The track
 router ``updrail.layout.tracks`` gives each net one track, takes the track
 that needs the least Metal2, and rips up and routes again the nets in the
-way of one that finds none, at most 400 times. Metal2 stays 0.36 um from
+way of one that finds none, at most 3000 times. Metal2 stays 0.36 um from
 the rails' centre lines, and the LEF covers the Metal3 as pins and
 obstructions. The pins D, D_N, CLK and QC lie on the upper channel track,
 and Q and Q_N on the top track as the converter's outputs do.
 
+The pins' nets are kept apart from the clock, because the coupling between
+two pins of different signals is a load that no balance of the cell
+removes. CLK runs on the lowest track and every other pin at least 1.6 um
+above it. Wherever a pin's track runs beside the clock's with no other net
+between them, a VSS wire takes a free track between the two, because
+Magic's sidewall coupling reaches 8 um but stops at the nearest facing
+wire. The NOR3 that reads Q, Q_N and CLK holds its clock gate 2.4 um from
+the gate of Q_N, behind a VSS strap that rises across the channel, and a
+VDD wire in Metal2 on the supply strap of the Y_N inverter stands between
+the output converter's clock drop and the Metal2 of Q_N. The table below
+gives the coupling of each pair of pins of different signals in the
+netlist that ``signoff extract`` wrote at commit 2c47410, summed by
+``updrail.benches.pin_coupling.measure``, against 0.2 fF.
+
+==========  ==========  ===========
+pin         pin         fF
+==========  ==========  ===========
+CLK         Q_N         0.192
+CLK         D           0.076
+CLK         Q           0.049
+CLK         D_N         0.025
+==========  ==========  ===========
+
+No other pair has a coupling capacitor in that netlist. Of the worst pair,
+CLK and Q_N, 0.085 fF lies within the output converter, whose own layout
+gives cmos2ddpl_1 0.095 fF between CLK and Y_N. That share was found by a
+Magic extraction of a copy of the cell's GDS with Q_N's Metal2 at the
+converter removed, on the drawing before the VDD shield was added.
+
 The guard deck, which reads Via2 and Metal3 in a cell's own netlist, finds
 no ring, tap or keep-out fault and spaces the precharged nodes of D and D_N
 1.020 um apart (XMA.NA to XMA.NB) and those of Q and Q_N 1.310 um apart
-(``doc/guard.txt``). signoff's drc, abutment (with every other row cell),
-lvs, pex, lef and original checks pass on the cell in a run of
-``signoff run --only drc,abutment,lvs,pex,lef,original`` on a configuration
-that lists the library's cells and ddpl_dff_1 with the library's settings,
-made on the GDS of commit 5685065, where pex gives 196.8 fF of wiring
-capacitance. ddpl_dff_1 is not yet in the
-library's own sign-off configuration, because its Liberty, its Verilog
-model and its decode-bench cases are not written.
+(``doc/guard.txt``). Its KLayout comparer matches the two outputs of the
+parity crossing by a guess that the devices then refuse, so the deck
+compares again with the guessed nets given to each other in every other
+order, which matches the cell. signoff's drc, abutment (with every other
+row cell), lvs, pex, lef and original checks pass on the cell in a run of
+``signoff run --only drc,abutment,lvs,pex,lef,original`` on a
+configuration that lists the library's cells and ddpl_dff_1 with the
+library's settings, made on the GDS of commit 2c47410, where pex gives
+209.0 fF of wiring capacitance. ddpl_dff_1 is not yet in the library's own
+sign-off configuration, because its Liberty, its Verilog model and its
+decode-bench cases are not written.
 
 The cell's Liberty arcs, energy_dff on the extracted cell, the strikes on
 its latch nodes and its hold with unequal loads on D and D_N are not built,

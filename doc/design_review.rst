@@ -167,8 +167,8 @@ below is the run of ``make test`` that ``.ci/run`` makes.
        ``tests/test_converters.py`` checks that its channel Metal1 keeps clear
        of every column for 2, 5 and 10 stages. The routed adder2_core passes
        the kit's drc in signoff's routed check in make test. ddpl_dff_1,
-       275 sites wide with eleven columns, passes the kit's drc and
-       abutment in a run of signoff's drawn checks at commit 5685065
+       263 sites wide with eleven columns, passes the kit's drc and
+       abutment in a run of signoff's drawn checks at commit 2c47410
        (datasheet section 13.1), and ``tests/test_flipflop_layout.py``
        checks that its gates keep clear of every column. Its drc in make
        test waits for the cell to enter the library's configuration, and
