@@ -27,11 +27,15 @@ XNRB  NB   EN   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1
 XNXA  NA   NB   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1
 XNXB  NB   NA   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1
 
-* outputs
+* Outputs. Once both rails are low, the winning branch node drains through
+* both branch PMOS into the losing one, so S_N or R_N must pull its latch
+* within a few hundred ps. The pull-down NMOS are 0.74 um, because at 0.3 um
+* the drawn wiring of S_N and R_N (about 25 fF) left them above the latches'
+* threshold.
 XPSA  S_N  NA   VDD  VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 m=1
-XNSA  S_N  NA   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1
+XNSA  S_N  NA   VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XPSB  R_N  NB   VDD  VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 m=1
-XNSB  R_N  NB   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1
+XNSB  R_N  NB   VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 
 .ends ddpl_dff_arbiter
 

@@ -81,7 +81,7 @@ PARTS = {
                          (1.0, ["NB*", "A_N", f"H2:{RAIL_GAP}", "A", "NA*"],
                           0.3, ["NB*", "NA", f"VSS:{RAIL_GAP}", "NB", "NA*"]),
                          (0.5, ["S_N*", "NA", f"VDD:{RAIL_GAP}", "NB", "R_N*"],
-                          0.3, ["S_N*", "NA", f"VSS:{RAIL_GAP}", "NB", "R_N*"])],
+                          0.74, ["S_N*", "NA", f"VSS:{RAIL_GAP}", "NB", "R_N*"])],
     "ddpl_dff_swap":   [(0.5, ["S_N", "P", "CS_N", "PN", "R_N", "P", "CR_N", "PN", "S_N"],
                          0.3, ["S_N", "PN", "CS_N", "P", "R_N", "PN", "CR_N", "P", "S_N"], APART)],
     "ddpl_dff_parity": [(0.5, ["EMN*", "EM", "VDD"], 0.3, ["EMN*", "EM", "VSS"]),
