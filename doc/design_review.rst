@@ -570,7 +570,9 @@ part in it read the architecture, the issue that asked for the study and
 the study's report of 180ae82, which had chosen the complement form. The
 table below carries one row for each finding FF-1 to FF-8 with the failing
 case as reported, whether it was found to hold, the fix and the run or test
-that covers it. The study was run again at ee609f7 after the fixes.
+that covers it. The study was run again at ee609f7 after the fixes, and at
+ce61c39 after finding LF-1 of section 8; the figures in the rows below are
+those of ee609f7.
 
 .. list-table::
    :header-rows: 1
@@ -680,3 +682,65 @@ that covers it. The study was run again at ee609f7 after the fixes.
        gives the worst NED and NSD with QC open and loaded.
      - ``judged_spread``, the QC window and late-QC tests in
        ``tests/test_dff_study.py``.
+
+8. Findings of the flip-flop's layout
+=====================================
+
+Drawing, extracting and simulating ddpl_dff_1 turned up the faults in the
+table below, each found by a run or a check named in its row and not by a
+review. Each row gives the failing case, its severity, the fix and the run
+or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - LF-1
+     - On the extracted cell, QC never took the value 1 and Q and Q_N fell
+       28 ps apart at tt. Once both of the slave arbiter's input rails have
+       fallen, the winning branch node drains through both branch PMOS
+       into the losing one, and the 0.3 um pull-down of S_N and R_N could
+       not pull about 25 fF of drawn wiring below the latches' threshold in
+       that time. In the schematic, S_N and R_N failed the same way with
+       30 fF added to each.
+     - high
+     - The arbiter's output NMOS are 0.74 um. The schematics are written
+       again and ``make dff-study`` was run again on them.
+     - The decode bench on the extracted cell at both corners, 0 mismatches
+       in a run of its flip-flop cases on the netlist that signoff extract wrote
+       from the drawing of ce61c39, and ``make dff-study`` run again at
+       ce61c39, which chose the reset form again.
+   * - LF-2
+     - The guard deck's KLayout comparer paired the parity crossing's two
+       outputs CS_N and CR_N by a guess that the devices then refused, so
+       the deck could not find the cell's nodes, while netgen matched it.
+     - medium
+     - The deck compares again with the guessed nets given to each other
+       in every other order, at most six nets, and takes the order that
+       matches. The check still needs a whole match.
+     - ``tests/test_guard.py`` matches the drawn flip-flop and leaves a
+       mismatch with no guessed nets standing. ``doc/guard.txt`` in make
+       test.
+   * - LF-3
+     - CLK coupled to D and Q_N by 1.79 fF and 1.77 fF when the pin nets'
+       Metal3 tracks ran on tracks next to the clock's, against 0.2 fF.
+     - high
+     - Pin tracks are kept apart, VSS wires fill the free tracks between
+       the clock's and a pin's track, the NOR3 of Q, Q_N and CLK holds its
+       clock gate 2.4 um away behind a VSS strap, and a VDD wire in Metal2
+       shields Q_N from the output converter's clock drop.
+     - The pin-coupling figures of datasheet section 13.1 (worst 0.192 fF,
+       CLK to Q_N), and ``tests/test_tracks.py`` and
+       ``tests/test_flipflop_layout.py`` on the pin tracks and shields.
+   * - LF-4
+     - Moving the converter's drawing into a shared core left the planted
+       rails_swapped patch unable to apply, which only signoff's faults
+       check found, as an error.
+     - medium
+     - The patch is carried along with the code it changes.
+     - ``tests/test_faults.py`` applies every planted fault to the tree.
