@@ -483,6 +483,27 @@ faults check plants the converter with its rails exchanged after the delay
 line, in schematic and layout together, and the bench counts 16 mismatches
 at both corners.
 
+The bench also carries ddpl_dff_1's cases in a run of its own. A third
+extracted cmos2ddpl_1 drives D and D_N from a CMOS sequence 0 0 0 1 1 1 0
+1 0, in which each of the four transitions comes at least twice, into the
+extracted flip-flop with 2 fF on Q and Q_N and 1 fF on QC. Cycle 0 writes
+and is not judged (DR-15). In each later cycle, D is decoded, Q and Q_N are
+decoded against D of the previous evaluation, and QC must lie within 10 %
+of a rail at the stored value, over the whole cycle where the value stays
+and from the CLK fall where it changes (DR-8). A wrong value, and two rails
+within one time step, count as mismatches. In a run of these cases on the
+netlist that ``signoff extract`` wrote from the drawing of ce61c39, every
+cycle decoded with no mismatch at both corners, as the table below gives.
+
+======================================  ===============  =================
+figure                                  typ_1p20V_25C    slow_1p08V_125C
+======================================  ===============  =================
+mismatches                              0                0
+CLK fall to the early rail of Q or Q_N  145 to 173 ps    218 to 267 ps
+Q and Q_N apart                         697 to 747 ps    1141 to 1226 ps
+CLK rise to QC's half swing             660 to 815 ps    1057 to 1322 ps
+======================================  ===============  =================
+
 OpenSTA 3.1.0, the version on this machine, reads the window arcs but checks
 them against the clock's source time instead of its falling edge. The test
 ``tests/test_sta.py`` therefore misses two of its three cases, a change of A
@@ -575,6 +596,10 @@ cmos2ddpl_1    none (A-Y, A-Y_N)  0
 ddpl_nand2_1   A-B                0.136
 ddpl_xor2_1    A_N-B_N            0.138
 =============  =================  ============
+
+ddpl_dff_1 joined the bench after that run. In the netlist that
+``signoff extract`` wrote at commit 2c47410, it has no capacitor between
+any pair that the bench judges.
 
 The bench's figure is compared with a hand figure in
 ``tests/test_pin_coupling.py``. Two parallel Metal2 bars, 3.84 um long and
@@ -1146,9 +1171,11 @@ wire. The NOR3 that reads Q, Q_N and CLK holds its clock gate 2.4 um from
 the gate of Q_N, behind a VSS strap that rises across the channel, and a
 VDD wire in Metal2 on the supply strap of the Y_N inverter stands between
 the output converter's clock drop and the Metal2 of Q_N. The table below
-gives the coupling of each pair of pins of different signals in the
-netlist that ``signoff extract`` wrote at commit 2c47410, summed by
-``updrail.benches.pin_coupling.measure``, against 0.2 fF.
+gives the coupling of CLK to each other pin in the netlist that
+``signoff extract`` wrote at commit 2c47410, summed by
+``updrail.benches.pin_coupling.measure``. The pin-coupling bench does not
+judge CLK (section 9), and the layout holds these pairs to its 0.2 fF all
+the same.
 
 ==========  ==========  ===========
 pin         pin         fF
@@ -1176,9 +1203,12 @@ row cell), lvs, pex, lef and original checks pass on the cell in a run of
 ``signoff run --only drc,abutment,lvs,pex,lef,original`` on a
 configuration that lists the library's cells and ddpl_dff_1 with the
 library's settings, made on the GDS of commit 2c47410, where pex gives
-209.0 fF of wiring capacitance. ddpl_dff_1 is not yet in the library's own
-sign-off configuration, because its Liberty, its Verilog model and its
-decode-bench cases are not written.
+209.0 fF of wiring capacitance. ddpl_dff_1 is now in the library's own
+sign-off configuration, where make test judges it by those checks, the
+decode bench and the pin-coupling bench. Its Liberty and Verilog model are
+not written yet, so signoff's liberty, logic and arcs checks on it, and
+the routed check's demand that a block use it, stand on
+``signoff/pending``.
 
 The cell's Liberty arcs, energy_dff on the extracted cell, the strikes on
 its latch nodes and its hold with unequal loads on D and D_N are not built,

@@ -127,8 +127,10 @@ below is the run of ``make test`` that ``.ci/run`` makes.
      - The converter's window is stated in Liberty as non_seq_setup_falling
        and non_seq_hold_falling arcs, which signoff's arcs check notes as not
        simulated. The decode bench moves A 25 ps outside the stated setup and
-       hold and halfway into the hold at both corners in make test. ddpl_dff_1
-       and its QC pin are not built (pending).
+       hold and halfway into the hold at both corners in make test. The
+       decode bench's flip-flop cases judge QC against the stored value at
+       both corners in make test (datasheet section 7). ddpl_dff_1's
+       sequential group is not written yet (pending).
    * - DR-9
      - Clock-tree synthesis adds buf_4 cells, so the block fails LVS.
      - high
@@ -168,11 +170,9 @@ below is the run of ``make test`` that ``.ci/run`` makes.
        of every column for 2, 5 and 10 stages. The routed adder2_core passes
        the kit's drc in signoff's routed check in make test. ddpl_dff_1,
        263 sites wide with eleven columns, passes the kit's drc and
-       abutment in a run of signoff's drawn checks at commit 2c47410
-       (datasheet section 13.1), and ``tests/test_flipflop_layout.py``
-       checks that its gates keep clear of every column. Its drc in make
-       test waits for the cell to enter the library's configuration, and
-       the drc on ddpl_fa_1 waits for that cell (pending).
+       abutment in make test, and ``tests/test_flipflop_layout.py`` checks
+       that its gates keep clear of every column. The drc on ddpl_fa_1
+       waits for that cell (pending).
    * - DR-12
      - A keeper adds a data-dependent energy term and slows the late rail.
      - high
@@ -229,8 +229,9 @@ below is the run of ``make test`` that ``.ci/run`` makes.
        partition judges every operand pair exactly once and no first cycle.
        Every run of the flip-flop study starts with one unjudged write
        cycle, and its timing runs write the opposite value first and check
-       that it was stored. No cell with an SR latch is drawn yet, so the
-       latch benches remain (pending).
+       that it was stored. The decode bench's flip-flop cases start with
+       one unjudged write cycle, which ``tests/test_decode_dff.py`` holds.
+       The flip-flop's energy and strike benches remain (pending).
 
 2. Findings of the review of the changed plan
 =============================================

@@ -183,6 +183,7 @@ def test_run_without_crossing_fails(tmp_path, monkeypatch):
     (tmp_path / "extracted").mkdir()
     for gate in decode.GATES:
         shutil.copyfile(ROOT / "cells" / f"{gate}.spice", tmp_path / "extracted" / f"{gate}.spice")
+    (tmp_path / "extracted" / "ddpl_dff_1.spice").write_text(".subckt ddpl_dff_1 D D_N CLK Q Q_N QC VDD VSS\n.ends\n")
     header = tmp_path / "header.spice"
     header.write_text("* typ\n.param vdd=1.2\n")
     with pytest.raises(decode.DecodeError, match="no value printed"):

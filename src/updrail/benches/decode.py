@@ -14,7 +14,7 @@ from updrail import template
 from updrail.circuits import delayline, truth
 from updrail.models import reading
 from updrail.sim import characterise
-from updrail.sim.runner import SimulationError, signoff_corner, simulate, spiceinit
+from updrail.sim.runner import SimulationError, run_all, signoff_corner, spiceinit
 
 ROOT      = template.ROOT
 CELLS     = ROOT / "cells"
@@ -33,6 +33,15 @@ MARGIN   = 0.025
 TIMEOUT  = 1200
 HOLD_SHARE  = characterise.HOLD_SHARE
 STUDY_RANGE = (0.8, 1.25)
+JOBS        = 2
+
+# flip-flop case, D's value in each cycle with cycle 0 the unjudged write
+FLIP_FLOP = "ddpl_dff_1"
+WRITTEN   = (0, 0, 0, 1, 1, 1, 0, 1, 0)
+LEAST     = 2
+QC_LOAD   = 0.001
+HIGH      = 0.9
+LOW       = 0.1
 
 
 class DecodeError(RuntimeError):
@@ -304,6 +313,136 @@ def compare_delta(measured, study, bounds=STUDY_RANGE):
 
 
 # ---------------------------------------------------------------------------
+# Flip-flop cases
+# ---------------------------------------------------------------------------
+
+def flip_flop_steps(values=WRITTEN, least=LEAST):
+    """Judged cycle -> (value shown before, value shown), refused unless every transition
+    of the written values comes at least `least` times."""
+    if len(values) < 2 or any(isinstance(v, bool) or v not in (0, 1) for v in values):
+        raise DecodeError(f"flip-flop sequence {values} is not at least two values of 0 and 1")
+    for step in ((0, 0), (0, 1), (1, 0), (1, 1)):
+        count = sum(1 for k in range(1, len(values)) if (values[k - 1], values[k]) == step)
+        if count < least:
+            raise DecodeError(f"flip-flop sequence: {step[0]} to {step[1]} comes {count} times, fewer than {least}")
+    return {k: (values[k - 2] if k >= 2 else None, values[k - 1]) for k in range(1, len(values) + 1)}
+
+
+def clock_fall(k):
+    return k * PERIOD + PERIOD / 2 + EDGE / 2
+
+
+def clock_rise(k):
+    return k * PERIOD + EDGE / 2
+
+
+def qc_changes(values, k):
+    """Whether QC may move in cycle k: its first value in cycle 1, or a new value."""
+    return k < 2 or values[k - 1] != values[k - 2]
+
+
+def qc_window(values, k):
+    """Where QC must hold the stored value in cycle k (ns): the whole cycle where it stays,
+    and from the CLK fall where it changes, because the Q arcs' conditions on QC hold
+    through the evaluation."""
+    return (clock_fall(k) if qc_changes(values, k) else k * PERIOD), (k + 1) * PERIOD
+
+
+def flip_flop_deck(header_text, converter, flip_flop, vdd, values=WRITTEN):
+    """D from a converter over the written values, then one more cycle that shows the last."""
+    cycles = len(values) + 1
+    levels = list(values) + [values[-1]]
+    lines = [f"* decode bench of {FLIP_FLOP}", header_text.strip(), ""]
+    lines += [f'.include "{Path(n).resolve()}"' for n in (converter, flip_flop)]
+    lines += ["", "VVDD VDD 0 {vdd}", "VVSS VSS 0 0",
+              f"VCLK CLK 0 pulse({vdd:g} 0 {PERIOD / 2:g}n {EDGE:.6g}n {EDGE:.6g}n {PERIOD / 2 - EDGE:.6g}n {PERIOD:g}n)",
+              characterise.source("D_IN", pulse_train(levels, PERIOD / 4, vdd)),
+              "XCD D_IN CLK D D_N VDD VSS cmos2ddpl_1",
+              f"XF D D_N CLK Q Q_N QC VDD VSS {FLIP_FLOP}",
+              f"CQ Q 0 {LOAD:g}p", f"CQN Q_N 0 {LOAD:g}p", f"CQC QC 0 {QC_LOAD:g}p", ""]
+    for k in range(1, cycles):
+        start, end = k * PERIOD + PERIOD / 2, (k + 1) * PERIOD
+        for rail in ("D", "D_N", "Q", "Q_N"):
+            lines.append(f".meas tran f_{rail.lower()}_c{k} WHEN v({rail})='vdd/2' FALL=1 FROM={start:g}n TO={end:g}n")
+        held, _ = qc_window(values, k)
+        lines.append(f".meas tran qc_min_c{k} MIN v(QC) FROM={held:.6g}n TO={end:g}n")
+        lines.append(f".meas tran qc_max_c{k} MAX v(QC) FROM={held:.6g}n TO={end:g}n")
+        if k >= 2 and qc_changes(values, k):
+            lines.append(f".meas tran f_qc_c{k} WHEN v(QC)='vdd/2' CROSS=1 FROM={k * PERIOD:g}n TO={end:g}n")
+    lines += ["", f".tran 1p {cycles * PERIOD:g}n 0 {MAX_STEP:g}n", ".control", "run",
+              "* Leave here, because ngspice -b otherwise prints every measurement again.",
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def flip_flop_names(values=WRITTEN):
+    found = []
+    for k in range(1, len(values) + 1):
+        found += [f"f_{rail}_c{k}" for rail in ("d", "d_n", "q", "q_n")] + [f"qc_min_c{k}", f"qc_max_c{k}"]
+        if k >= 2 and qc_changes(values, k):
+            found.append(f"f_qc_c{k}")
+    return tuple(found)
+
+
+def level(low, high, vdd):
+    """The level that QC holds over a window, or None when it leaves both bands."""
+    if low > HIGH * vdd:
+        return 1
+    if high < LOW * vdd:
+        return 0
+    return None
+
+
+def judge_flip_flop(figures, vdd, values=WRITTEN):
+    """Each judged cycle's D, Q and QC against the written values, with the cycle's margins."""
+    steps = flip_flop_steps(values)
+    missing = [name for name in flip_flop_names(values) if name not in figures]
+    if missing:
+        raise DecodeError(f"{FLIP_FLOP}: no value for {', '.join(missing[:4])}{' and more' if len(missing) > 4 else ''}")
+    levels = list(values) + [values[-1]]
+    findings, rows = [], []
+    for k, (before, stored) in steps.items():
+        f = lambda name: figures[f"{name}_c{k}"]
+        d = decoded(f("f_d"), f("f_d_n"))
+        q = decoded(f("f_q"), f("f_q_n"))
+        qc = level(f("qc_min"), f("qc_max"), vdd)
+        if d != levels[k]:
+            findings.append(f"{FLIP_FLOP} cycle {k}: D decodes to {d}, the sequence writes {levels[k]}")
+        if q != stored:
+            findings.append(f"{FLIP_FLOP} cycle {k}: Q decodes to {q}, D of the previous evaluation was {stored}")
+        if qc != stored:
+            shown = "neither level" if qc is None else qc
+            findings.append(f"{FLIP_FLOP} cycle {k}: QC shows {shown} ({f('qc_min'):.3f} to {f('qc_max'):.3f} V), "
+                            f"the stored value is {stored}")
+        clk_qc = f("f_qc") - clock_rise(k) * 1e-9 if f"f_qc_c{k}" in figures else None
+        band = f("qc_min") - HIGH * vdd if stored else LOW * vdd - f("qc_max")
+        rows.append({"cycle": k, "step": (before, stored), "d": d, "q": q, "qc": qc,
+                     "clk_q": min(f("f_q"), f("f_q_n")) - clock_fall(k) * 1e-9,
+                     "q_apart": abs(f("f_q") - f("f_q_n")),
+                     "d_room": clock_rise(k + 1) * 1e-9 - min(f("f_d"), f("f_d_n")),
+                     "clk_qc": clk_qc, "qc_band": band})
+    return findings, rows
+
+
+def flip_flop_notes(rows, values=WRITTEN):
+    """Report lines of the flip-flop's cycles: decoded values, then the margins."""
+    lines = [f"{FLIP_FLOP}: D from cmos2ddpl_1 writes {' '.join(map(str, values))}, cycle 0 writes and is not judged",
+             f"{FLIP_FLOP}: Q is decoded in the evaluation after D's, QC over the cycle where it stays and from "
+             f"CLK's fall where it changes",
+             f"{'cycle':>5}{'step':>6}{'D':>3}{'Q':>3}{'QC':>4}{'CLK-Q ps':>10}{'Q apart ps':>12}"
+             f"{'D to CLK rise ps':>18}{'CLK-QC ps':>11}{'QC in band mV':>15}"]
+    show = lambda v: "-" if v is None else str(v)
+    for row in rows:
+        before, stored = row["step"]
+        step = f"{show(before)}{stored}"
+        clk_qc = "" if row["clk_qc"] is None else f"{row['clk_qc'] * 1e12:.0f}"
+        lines.append(f"{row['cycle']:>5}{step:>6}{show(row['d']):>3}{show(row['q']):>3}{show(row['qc']):>4}"
+                     f"{row['clk_q'] * 1e12:>10.0f}{row['q_apart'] * 1e12:>12.0f}{row['d_room'] * 1e12:>18.0f}"
+                     f"{clk_qc:>11}{row['qc_band'] * 1e3:>15.0f}")
+    return lines
+
+
+# ---------------------------------------------------------------------------
 # Run
 # ---------------------------------------------------------------------------
 
@@ -315,14 +454,16 @@ def corner_from_environment():
 
 
 def run(netlist, header, corner, folder, cells=CELLS, extracted=EXTRACTED, ngspice="ngspice",
-        timeout=TIMEOUT):
+        timeout=TIMEOUT, flip_flop=None):
     folder = Path(folder)
     tables = {gate: truth.table(gate, cells) for gate in GATES}
+    flip_flop_steps()
     converter = Path(netlist)
     if not converter.is_file():
         raise DecodeError(f"{converter}: no converter netlist")
     netlists = [converter] + [Path(extracted) / f"{gate}.spice" for gate in GATES]
-    for path in netlists:
+    flip_flop = Path(flip_flop) if flip_flop is not None else Path(extracted) / f"{FLIP_FLOP}.spice"
+    for path in netlists + [flip_flop]:
         if not path.is_file():
             raise DecodeError(f"{path}: no extracted netlist")
     header_path = Path(header)
@@ -331,12 +472,16 @@ def run(netlist, header, corner, folder, cells=CELLS, extracted=EXTRACTED, ngspi
     stated = window_of(str(LIB).format(corner=corner["name"]))
     cases = window_cases(stated)
 
-    text = deck(header_path.read_text(), netlists, cases, corner["vdd"])
+    header_text = header_path.read_text()
+    plan = {"gates": (deck(header_text, netlists, cases, corner["vdd"]), folder / "spice", names_of(cases)),
+            "flip_flop": (flip_flop_deck(header_text, converter, flip_flop, corner["vdd"]), folder / "dff",
+                          flip_flop_names())}
     init = spiceinit("updrail.benches.decode")
     try:
-        figures = simulate(text, folder / "spice", names_of(cases), init, ngspice, timeout)
+        measured = run_all(plan, init, JOBS, ngspice, timeout)
     except SimulationError as error:
         raise DecodeError(str(error)) from None
+    figures = measured["gates"]
     times = {}
     for name, value in figures.items():
         match = re.match(r"^t_(\w+)_c(\d+)$", name)
@@ -352,7 +497,12 @@ def run(netlist, header, corner, folder, cells=CELLS, extracted=EXTRACTED, ngspi
     ratio = compare_delta(delta, study)
     notes.append(f"delta of the converter for A = 0 in cycle 1 (late rail less early rail): {delta * 1e12:.0f} ps, the study's "
                  f"{study * 1e12:.0f} ps, ratio {ratio:.3f}")
-    return {"mismatches": len(findings), "findings": findings, "notes": notes, "stated": stated}
+
+    stored_findings, rows = judge_flip_flop(measured["flip_flop"], corner["vdd"])
+    findings += stored_findings
+    notes += flip_flop_notes(rows)
+    return {"mismatches": len(findings), "findings": findings, "notes": notes, "stated": stated,
+            "flip_flop": rows}
 
 
 def main(argv=None):
@@ -360,12 +510,13 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or str(OUT))
+    parser.add_argument("--dff-netlist", help=f"{FLIP_FLOP}'s netlist in place of the extracted one")
     args = parser.parse_args(argv)
     try:
         if not args.netlist or not args.header:
             raise DecodeError("no converter netlist or model header; signoff sets SIGNOFF_NETLIST and SIGNOFF_HEADER")
         corner = corner_from_environment()
-        result = run(args.netlist, args.header, corner, args.out)
+        result = run(args.netlist, args.header, corner, args.out, flip_flop=args.dff_netlist)
     except (DecodeError, truth.TruthError, reading.LibertyError, characterise.CharacterisationError,
             SimulationError) as error:
         print(f"updrail.benches.decode: {error}", file=sys.stderr)
