@@ -42,7 +42,6 @@ class Terminal:
 class Net:
     name:      str
     terminals: list = field(default_factory=list)
-    track:     float = None
     signal:    str = None
     allowed:   tuple = None
 

@@ -15,6 +15,7 @@ from pathlib import Path
 
 from updrail import template
 from updrail.benches import energy
+from updrail.benches.decode import level
 from updrail.circuits import delayline, dff
 from updrail.sim import runner
 from updrail.sim.runner import SimulationError, run_all, spiceinit
@@ -50,8 +51,6 @@ QC_CASES   = {"open": 0.0, "loaded": QC_LOAD_FF}
 PERIOD   = 5.0
 EDGE     = 0.05
 MAX_STEP = 0.01
-HIGH     = 0.9
-LOW      = 0.1
 JOBS     = 6
 TIMEOUT  = 1800
 
@@ -199,15 +198,6 @@ def decoded(first, second, step=MAX_STEP * 1e-9):
     if abs(first - second) <= step:
         raise DffStudyError(f"the rails fall {abs(first - second) * 1e12:.1f} ps apart, within one step")
     return 1 if first < second else 0
-
-
-def level(low, high, vdd):
-    """The level that QC holds over a window, or None when it leaves the rail band."""
-    if low > HIGH * vdd:
-        return 1
-    if high < LOW * vdd:
-        return 0
-    return None
 
 
 def judge(figures, values, vdd, form=None):
