@@ -433,28 +433,17 @@ def link(canvas, frame, x1, x2, taps):
 # Converter core
 # ---------------------------------------------------------------------------
 
-class Room(Block):
-    """Room between the rails that another drawer fills; it draws nothing here."""
-
-    def __init__(self, frame, width):
-        super().__init__(frame)
-        self.width = width
-
-    def build(self):
-        self.x1 = round(self.x0 + self.width, 4)
-
-
-def core_blocks(frame, taps, x0, stages, trim, stage=True, room=None):
+def core_blocks(frame, taps, x0, stages, trim, stage=True):
     """Place the converter's blocks from x0: both rails with their inverters, the input
-    stage or a room of the given width between the rails, the delay line and its trim;
-    returns the blocks, the trim segments and the right end of the last Activ."""
+    stage between the rails when asked for, the delay line and its trim; returns the
+    blocks, the trim segments and the right end of the last Activ."""
     inv_y = Inverter(frame, "X", "Y", mirror=False)
     rail_y = Rail(frame, "A_B", "X", "H", "M", mirror=False)
     rail_yn = Rail(frame, "A_T", "X_N", "H_N", "M_N", mirror=True)
     inv_yn = Inverter(frame, "X_N", "Y_N", mirror=True)
     inv_yn.keep = lambda b: b.pin_right() + M1_SPACE + WIRE_HALF - SUPPLY_CONT
     delays = [Delay(frame, k == 0, k == 2 * stages - 1) for k in range(2 * stages)]
-    middle = [Input(frame)] if stage else [Room(frame, room)] if room else []
+    middle = [Input(frame)] if stage else []
     blocks = [inv_y, rail_y, *middle, rail_yn, inv_yn] + delays
     end = place(blocks, frame, taps, x0)
 
@@ -473,9 +462,8 @@ def draw_core(canvas, frame, taps, blocks, trims, clock_pin=True):
     clk_bar = frame.m1(9)
     late_bar = frame.m1(1)
     stage = next((block for block in blocks if isinstance(block, Input)), None)
-    middle = any(isinstance(block, (Input, Room)) for block in blocks)
     inv_y, rail_y = blocks[0], blocks[1]
-    rail_yn, inv_yn = blocks[3:5] if middle else blocks[2:4]
+    rail_yn, inv_yn = blocks[3:5] if stage else blocks[2:4]
     delays = [block for block in blocks if isinstance(block, Delay)]
     delays[0].clock_pin = clock_pin
 

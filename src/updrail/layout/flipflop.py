@@ -108,18 +108,15 @@ PORTS = {
 
 CONVERTERS = {dff.FAST: ("A_T", "A_B", "CLK", "Y", "Y_N"), dff.OUTPUT: ("A_T", "A_B", "CLK", "Y", "Y_N")}
 
-# left to right; a name in brackets is a pin slot
 # Left to right; a name in brackets is a pin slot. The clock's users and every
 # pin lie at the left end, so the pins' tracks are short and few run beside CLK.
 ORDER = ["[D]", "[D_N]", "[CLK]", "XMA", "XCB", "XEQ", "XOC", "XMZ", "XMP", "XSP", "XSZ", "XEN", "XMC", "XEM",
          "XSA", "XP", "XQX", "XQK", "XQD", "XQE", "XQL", "XQC", "[QC]", "XQM"]
 
-# parts drawn in a room between a converter's rails, by host
-HOSTED = {}
-
-# Metal3 tracks of the pins: CLK on the lowest track and the data pins on the
-# two highest, so that no pin's track runs near another pin signal's, and any
-# two pin signals' tracks that run side by side keep PIN_DISTANCE apart
+# Metal3 tracks of the pins: CLK on the lowest track and every other pin at
+# least PIN_DISTANCE above it, where any two pin signals' tracks that run side
+# by side also keep apart. Q_N takes the middle track, the highest that it
+# reaches from under the output converter's clock bar.
 PIN_TRACKS   = {"CLK": (1,), "D": (10, 9, 8, 7), "D_N": (10, 9, 8, 7), "Q": (10, 9, 8, 7, 6, 5),
                 "Q_N": (5,), "QC": (10, 9, 8, 7, 6, 5)}
 PIN_DISTANCE = 1.6
@@ -147,7 +144,7 @@ def instances(form=dff.CHOSEN):
         if len(nets) != len(ports):
             raise FlipFlopError(f"{name}: {len(nets)} nets for {len(ports)} ports of {subckt}")
         found[name] = (subckt, dict(zip(ports, nets)))
-    listed = [item for item in ORDER if not item.startswith("[")] + list(HOSTED)
+    listed = [item for item in ORDER if not item.startswith("[")]
     if sorted(listed) != sorted(found):
         raise FlipFlopError(f"placement order {sorted(listed)} does not hold the instances {sorted(found)}")
     return found
@@ -348,28 +345,16 @@ def contact_top(chain, frame, align="high"):
 # ---------------------------------------------------------------------------
 
 class Converter:
-    """The converter's core without its input stage, drawn by the converter's own code;
-    an inner part, if any, is drawn in a room between the rails."""
+    """The converter's core without its input stage, drawn by the converter's own code."""
 
-    def __init__(self, frame, name, mapping, stages, trim, pins, inner=None):
+    def __init__(self, frame, name, mapping, stages, trim, pins):
         self.frame, self.name, self.mapping = frame, name, mapping
-        self.stages, self.trim, self.pins, self.inner = stages, trim, pins, inner
+        self.stages, self.trim, self.pins = stages, trim, pins
 
     def place(self, x0, taps):
-        room = None
-        if self.inner:
-            room = self.inner.place(0.0, []) + 2 * ACTIV_GAP
-        for _ in range(len(taps) + 2):
-            self.blocks, self.trims, self.x1 = converters.core_blocks(self.frame, taps, x0, self.stages, self.trim,
-                                                                      stage=False, room=room)
-            if not self.inner:
-                return self.x1
-            space = self.blocks[2]
-            end = self.inner.place(space.x0 + ACTIV_GAP, taps)
-            if end + ACTIV_GAP <= space.x1 + 1e-6:
-                return self.x1
-            room = round(room + end + ACTIV_GAP - space.x1, 4)
-        raise FlipFlopError(f"{self.name}: its inner part does not fit between the rails")
+        self.blocks, self.trims, self.x1 = converters.core_blocks(self.frame, taps, x0, self.stages, self.trim,
+                                                                  stage=False)
+        return self.x1
 
     def draw(self, canvas, taps):
         frame = self.frame
@@ -377,30 +362,16 @@ class Converter:
         before = {(b.left, b.bottom, b.right, b.top) for b in (s.box for s in canvas.cell.shapes(layer).each())}
         inv_y, rail_y, rail_yn, inv_yn, delays = converters.draw_core(canvas, frame, taps, self.blocks, self.trims,
                                                                       clock_pin=False)
+        # Output pins, and a VDD wire in Metal2 on the supply strap of the Y_N inverter
+        # that stands between the rail's clock drop and the Metal2 that takes Y_N to its track
         if self.pins:
             inv_y.out, inv_yn.out = self.mapping["Y"], self.mapping["Y_N"]
             inv_y.pin(canvas)
             inv_yn.pin(canvas)
-        # A VDD wire in Metal2 on the supply strap of the Y_N inverter stands between the
-        # rail's clock drop and the Metal2 that takes Y_N to its track.
-        if self.pins:
             x = inv_yn.p.cont_x(1 - inv_yn.out_index)
             via1(canvas, x, P_DIFF[0])
             wire2(canvas, x, SUPPLY_SHIELD, x, P_DIFF[0])
 
-        inner = self.inner.draw(canvas) if self.inner else []
-        self.grounds = self.inner.grounds if self.inner else []
-
-        # The inner part's clock gates meet the clock bar above them in Metal2, so that
-        # the clock's track ends before the room and no pin track runs beside it there.
-        clock = [t for t in inner if t.net == self.mapping["CLK"]]
-        for terminal in clock:
-            if terminal.m1 is not None or terminal.hi != P_GATE[1]:
-                raise FlipFlopError(f"{self.inner.name}: its clock gate at x {terminal.x:.3f} is not joined across "
-                                    f"the channel, so it cannot meet the clock bar")
-            via1(canvas, terminal.x, terminal.hi)
-            wire2(canvas, terminal.x, terminal.hi, terminal.x, frame.m1(9))
-        inner = [t for t in inner if t not in clock]
         boxes = {(b.left, b.bottom, b.right, b.top) for b in (s.box for s in canvas.cell.shapes(layer).each())}
         self.m2 = [tuple(v / 1000 for v in box) for box in sorted(boxes - before)]
 
@@ -411,7 +382,7 @@ class Converter:
                      tracks.Terminal(m["Y"], inv_y.out_x, P_DIFF[0], top),
                      tracks.Terminal(m["Y_N"], inv_yn.out_x, P_DIFF[0], top),
                      tracks.Terminal(m["CLK"], rail_y.clk_x, frame.n_pad_y, frame.m1(9), kind="m2")]
-        return terminals + inner
+        return terminals
 
 
 # ---------------------------------------------------------------------------
@@ -459,12 +430,11 @@ def pieces(frame, form=dff.CHOSEN):
             placed.append(PinSlot(frame, item.strip("[]")))
             continue
         subckt, mapping = found[item]
-        inner = [Part(frame, name, *found[name]) for name, host in HOSTED.items() if host == item]
         if subckt == dff.FAST:
             placed.append(Converter(frame, item, mapping, *fast, pins=False))
         elif subckt == dff.OUTPUT:
-            placed.append(Converter(frame, item, mapping, *output, pins=True, inner=inner[0] if inner else None))
-        elif item not in HOSTED:
+            placed.append(Converter(frame, item, mapping, *output, pins=True))
+        else:
             placed.append(Part(frame, item, subckt, mapping))
     return placed
 
