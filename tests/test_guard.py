@@ -487,3 +487,52 @@ class NoGuess:
 
 def test_no_guessed_nets_leave_the_mismatch_standing():
     assert guard.resolve_ambiguity(NoGuess()) is False
+
+
+class Guesses:
+    """An xref with `count` nets matched by a guess, and a compare that counts its calls."""
+
+    def __init__(self, count):
+        self.count, self.compares = count, 0
+
+    def xref(self):
+        return self
+
+    def each_circuit_pair(self):
+        return [Pair("layout", "schematic")]
+
+    def each_net_pair(self, pair):
+        return [NetPair(f"n{k}", f"N{k}") for k in range(self.count)]
+
+    def compare(self, comparer):
+        self.compares += 1
+        return False
+
+
+class Pair:
+    def __init__(self, first, second):
+        self._first, self._second = first, second
+
+    def first(self):
+        return self._first
+
+    def second(self):
+        return self._second
+
+
+class NetPair(Pair):
+    def status(self):
+        return guard.db.NetlistCrossReference.MatchWithWarning
+
+
+class Comparer:
+    def same_nets(self, *args):
+        pass
+
+
+@pytest.mark.parametrize("count, compares", [(2, 1), (3, 5), (guard.AMBIGUOUS_NETS + 1, 0)])
+def test_guessed_nets_are_tried_in_every_other_order_up_to_the_limit(monkeypatch, count, compares):
+    monkeypatch.setattr(guard.db, "NetlistComparer", Comparer)
+    lvs = Guesses(count)
+    assert guard.resolve_ambiguity(lvs) is False
+    assert lvs.compares == compares
