@@ -39,8 +39,9 @@ def nand2(case):
 
 def test_ddpl_cells_are_those_with_a_precharge_pin():
     cells = pc.ddpl_cells()
-    assert sorted(cells) == ["cmos2ddpl_1", "ddpl_nand2_1", "ddpl_xor2_1"]
+    assert sorted(cells) == ["cmos2ddpl_1", "ddpl_dff_1", "ddpl_nand2_1", "ddpl_xor2_1"]
     assert cells["cmos2ddpl_1"]["pins"] == ["A", "Y", "Y_N"]
+    assert cells["ddpl_dff_1"]["pins"] == ["D", "D_N", "Q", "Q_N", "QC"]
     assert cells["ddpl_nand2_1"]["pins"] == NAND2
 
 
@@ -144,8 +145,9 @@ def test_bench_prints_each_cell_and_the_worst(tmp_path, capsys):
     assert pc.main(["--extracted", str(CASES / "full"), "--out", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     figures = dict(re.findall(r"^(\w+) = (\S+)$", printed, re.M))
-    assert figures == {"cmos2ddpl_1_worst_ff": "0", "ddpl_nand2_1_worst_ff": "0.13596",
+    assert figures == {"cmos2ddpl_1_worst_ff": "0", "ddpl_dff_1_worst_ff": "0.05", "ddpl_nand2_1_worst_ff": "0.13596",
                        "ddpl_xor2_1_worst_ff": "1.17777", "worst_ff": "1.17777"}
+    assert "# ddpl_dff_1: worst pair D / Q, 0.05 fF" in printed
     assert "# ddpl_xor2_1: worst pair A / B_N, 1.17777 fF over 12 pairs" in printed
     assert "# cmos2ddpl_1: no capacitor between any of its 2 pairs" in printed
     assert "ddpl_xor2_1 A_N B_N 0.70385" in (tmp_path / "pin_coupling_pairs.txt").read_text()
