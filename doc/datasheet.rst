@@ -1161,11 +1161,11 @@ the rails' centre lines, and the LEF covers the Metal3 as pins and
 obstructions. The pins D, D_N, CLK and QC lie on the upper channel track,
 and Q and Q_N on the top track as the converter's outputs do.
 
-The pins' nets are kept apart from the clock, because the coupling between
-two pins of different signals is a load that no balance of the cell
-removes. CLK runs on the lowest track and every other pin at least 1.6 um
-above it. Wherever a pin's track runs beside the clock's with no other net
-between them, a VSS wire takes a free track between the two, because
+The layout holds the coupling of CLK to every other pin under the 0.2 fF of
+section 9 as well, although the pin-coupling bench leaves CLK out. CLK runs
+on the lowest track and every other pin at least 1.6 um above it. Wherever
+a pin's track runs beside the clock's with no other net between them, a
+VSS wire takes a free track between the two, because
 Magic's sidewall coupling reaches 8 um but stops at the nearest facing
 wire. The NOR3 that reads Q, Q_N and CLK holds its clock gate 2.4 um from
 the gate of Q_N, behind a VSS strap that rises across the channel, and a
@@ -1173,9 +1173,7 @@ VDD wire in Metal2 on the supply strap of the Y_N inverter stands between
 the output converter's clock drop and the Metal2 of Q_N. The table below
 gives the coupling of CLK to each other pin in the netlist that
 ``signoff extract`` wrote at commit 2c47410, summed by
-``updrail.benches.pin_coupling.measure``. The pin-coupling bench does not
-judge CLK (section 9), and the layout holds these pairs to its 0.2 fF all
-the same.
+``updrail.benches.pin_coupling.measure``.
 
 ==========  ==========  ===========
 pin         pin         fF
