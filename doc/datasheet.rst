@@ -363,8 +363,15 @@ edge that leaves the late rail of the held value no earlier than its nominal
 time less 10 % of delta. Both are found by a bisection of ten ngspice runs on
 the extracted converter with 0.0966 ns edges and 4 fF on each rail. The
 figures below are read from the Liberty committed with commit 26138e7, the
-converter at 3 stages and trim 8, the delays at 0.0966 ns and 0.004 pF. A
-negative setup means that A may still change after the edge.
+converter at 3 stages and trim 8, the delays at 0.0966 ns and 0.004 pF.
+
+The setup bounds only the order of the rails. A negative setup means that
+the rail of A's new value still falls first when A changes after the edge,
+not that it falls on time. Near the setup, the selected rail falls well
+after its CLK arc, which shortens the rails' separation by as much, so the
+arcs and delta hold only for an A that settles some time before the falling
+edge. That time is not characterised, and the decode bench's window cases
+judge the order and the late rail but not the early rail's time.
 
 =============================  ===============  =================
 figure                         typ_1p20V_25C    slow_1p08V_125C
@@ -1108,6 +1115,12 @@ setup (ps)                         184         166         213
 hold, 125 C / -40 C (ps)           -262 /      -262 /      -332 /
                                    -344        -332        -496
 =================================  ==========  ==========  ==========
+
+The figures are the schematics'. The drawn ddpl_dff_1 is slower (section
+7 gives its timing on the extracted netlist) and resolves a wider rail
+separation at D than its schematic: a separation that the schematic
+resolves can make the drawn cell store the wrong value. The drawn cell's
+least resolved separation is not measured yet.
 
 The worst NED and NSD are the greater over every judged cycle and over the
 means of the four transitions, over both loads (one inv_2 on each output

@@ -745,3 +745,22 @@ or test that covers it.
      - medium
      - The patch is carried along with the code it changes.
      - ``tests/test_faults.py`` applies every planted fault to the tree.
+
+9. Findings on the datasheet's statements
+=========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DS-1
+     - cmos2ddpl_1's negative setup and the study's separation read as
+       the drawn cells' margins.
+     - medium
+     - Datasheet sections 5.3 and 13 state their limits.
+     - No test: plan:review:dff_separation stays pending.
