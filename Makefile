@@ -38,14 +38,12 @@ access: lef
 	$(call STAGE,access) $(PY) -m updrail.views.access --gds build/gds --report build/access/report.txt
 
 # extraction by signoff, characterisation at both corners, Liberty and the Verilog models from it,
-# the flip-flop extracted for the decode bench until its models are written, and the kit's gates
-# extracted beside them for the energy benches' comparison
-CHARACTERISED := cmos2ddpl_1 inv_2 ddpl_nand2_1 ddpl_xor2_1
-EXTRACTED     := ddpl_dff_1
+# and the kit's gates extracted beside them for the energy benches' comparison
+CHARACTERISED := cmos2ddpl_1 inv_2 ddpl_nand2_1 ddpl_xor2_1 ddpl_dff_1
 KIT_COMPARED  := sg13g2_nand2_1 sg13g2_xor2_1 sg13g2_inv_1
 
 lib: lef
-	$(call STAGE,extraction and characterisation) sh -c 'signoff extract signoff/updrail.toml $(CHARACTERISED) $(EXTRACTED) $(KIT_COMPARED) && \
+	$(call STAGE,extraction and characterisation) sh -c 'signoff extract signoff/updrail.toml $(CHARACTERISED) $(KIT_COMPARED) && \
 	    $(PY) -m updrail.sim.characterise && $(PY) -m updrail.models.liberty && $(PY) -m updrail.models.verilog'
 
 # ---------------------------------------------------------------------------

@@ -403,15 +403,18 @@ states. ``updrail.models.liberty`` writes one library per corner to ``lib/`` and
 ``updrail.models.verilog`` writes the models to ``verilog/`` from the typical
 library, with the delays at 0.0966 ns and 0.004 pF. signoff's logic, liberty
 and arcs checks pass on the four cells at both corners in the run named in
-section 12. Each library states the supply in voltage_map groups, and every
+section 12. ddpl_dff_1 is characterised in the same run of
+``updrail.sim.characterise`` by its own decks (section 13.2). Each library states the supply in voltage_map groups, and every
 cell, tap_1 included, has pg_pin groups for VDD (primary_power) and VSS
 (primary_ground), to which every signal pin is related. signoff notes the converter's window arcs as not simulated, and
 the decode bench of section 7 judges them.
 
 The cells are set beside the kit's cells of the same function below, at input
-transition 0.0966 ns and load 0.0234 pF, a point of both grids. The figures
-come from ``python3 -m updrail.studies.kit_comparison`` on the Liberty committed with
-commit 3e0126c (report ``doc/kit_comparison.txt``). A DDPL cell's delay and slew
+transition 0.0966 ns and load 0.0234 pF, a point of the library's grid. The
+kit's tables of sg13g2_inv_2 carry their own load index, which does not hold
+0.0234 pF, so its figures are interpolated linearly between the neighbouring
+entries. The figures come from ``python3 -m updrail.studies.kit_comparison`` on
+the Liberty committed with commit LIBCOMMIT (report ``doc/kit_comparison.txt``). A DDPL cell's delay and slew
 are those of its falling data arc. Its energy per cycle is each rail's
 precharge by CLK plus the mean of the rail's data discharges, without the
 load's CV^2, and the kit cell's is the rise plus fall energy of input A.
@@ -421,14 +424,14 @@ cell               delay (ps)  slew (ps)   C_A (fF)   E (fJ)      leak (pW)
 =================  ==========  ==========  =========  ==========  ==========
 typ_1p20V_25C
 inv_2              79.9        53.7        6.67       6.34        116.0
-sg13g2_inv_2       122.0       98.8        5.67       6.10        126.0
+sg13g2_inv_2       77.0        60.3        5.67       5.58        126.0
 ddpl_nand2_1       175.0       87.9        1.46       40.85       196.9
 sg13g2_nand2_1     147.6       129.1       2.89       4.41        81.2
 ddpl_xor2_1        224.1       97.0        4.40       49.96       218.3
 sg13g2_xor2_1      210.5       148.6       5.75       15.59       184.8
 slow_1p08V_125C
 inv_2              104.5       76.1        6.48       5.41        606.8
-sg13g2_inv_2       166.1       144.0       5.34       5.24        612.9
+sg13g2_inv_2       105.4       84.9        5.34       4.53        612.9
 ddpl_nand2_1       262.8       144.2       1.43       33.90       1226.2
 sg13g2_nand2_1     208.1       197.1       2.72       3.70        316.2
 ddpl_xor2_1        344.0       157.9       4.35       41.35       1518.9
@@ -510,6 +513,36 @@ CLK fall to the early rail of Q or Q_N  145 to 173 ps    218 to 267 ps
 Q and Q_N apart                         697 to 747 ps    1141 to 1226 ps
 CLK rise to QC's half swing             660 to 815 ps    1057 to 1322 ps
 ======================================  ===============  =================
+
+A further run of its own judges the flip-flop's stated setup and hold of
+D and D_N, read from the corner's Liberty, on eight flip-flops whose rails
+come from ideal sources with 0.0966 ns edges. Each first writes the other
+value, and in the tested cycle only the selecting rail moves. It falls 25 ps
+before the stated setup (setup_ok), at 70 % of it (setup_short), or at the
+stated setup with its rise 25 ps after the stated hold (hold_ok) or with a
+low pulse 30 % shorter than setup and hold together (hold_short). In the
+next cycle the value counts as stored when QC holds it at the CLK fall and
+at the cycle's end, its rail of Q and Q_N falls first, and the rails keep
+at least 90 % of the separation of the cycle ahead. The ok cases must store
+the value and the short cases must not, or the case counts as a mismatch.
+signoff does not simulate these constraints on this cell, so these cases
+stand in for them (section 13.2). In runs of ``signoff sim signoff/updrail.toml
+decode`` at each corner on the tree of commit LIBCOMMIT, every case gave its
+expected result, as the table below gives with the separation kept as a
+share of the cycle ahead's. A negative share is a wrong order.
+
+=================  ==================  ==================
+case               typ_1p20V_25C       slow_1p08V_125C
+=================  ==================  ==================
+setup_ok_D         stored, 1.070       stored, 1.073
+setup_short_D      disturbed, 0.039    disturbed, 0.042
+hold_ok_D          stored, 1.070       stored, 1.073
+hold_short_D       disturbed, 0.039    disturbed, 0.042
+setup_ok_D_N       stored, 0.935       stored, 0.932
+setup_short_D_N    disturbed, -0.037   disturbed, -0.039
+hold_ok_D_N        stored, 0.935       stored, 0.932
+hold_short_D_N     disturbed, -0.037   disturbed, -0.039
+=================  ==================  ==================
 
 OpenSTA 3.1.0, the version on this machine, reads the window arcs but checks
 them against the clock's source time instead of its falling edge. The test
@@ -1214,13 +1247,123 @@ row cell), lvs, pex, lef and original checks pass on the cell in a run of
 ``signoff run --only drc,abutment,lvs,pex,lef,original`` on a
 configuration that lists the library's cells and ddpl_dff_1 with the
 library's settings, made on the GDS of commit 2c47410, where pex gives
-209.0 fF of wiring capacitance. ddpl_dff_1 is now in the library's own
+209.0 fF of wiring capacitance. ddpl_dff_1 is in the library's own
 sign-off configuration, where make test judges it by those checks, the
-decode bench and the pin-coupling bench. Its Liberty and Verilog model are
-not written yet, so signoff's liberty, logic and arcs checks on it, and
-the routed check's demand that a block use it, stand on
+decode bench, the pin-coupling bench and, with the models of section 13.2,
+signoff's liberty, logic and arcs checks. The routed check's demand that a
+block use it stands on ``signoff/pending``, because adder2_core holds no
+register.
+
+energy_dff on the extracted cell, the strikes on its latch nodes and its
+hold with unequal loads on D and D_N are not built, and they stand on
 ``signoff/pending``.
 
-The cell's Liberty arcs, energy_dff on the extracted cell, the strikes on
-its latch nodes and its hold with unequal loads on D and D_N are not built,
-and they stand on ``signoff/pending``.
+13.2 Timing model
+-----------------
+
+``updrail.sim.flipflop`` characterises ddpl_dff_1 at both corners on the
+netlist that ``signoff extract`` writes, inside the run of
+``updrail.sim.characterise`` that ``make lib`` starts. Each point of the
+library's 5 x 5 grid is one ngspice run of eight cycles in which D and D_N
+write 0, 1, 1, 0, 0, 1, 0 and 1. CLK takes the grid's transition, Q and
+Q_N the grid's load and QC a load of its own index, 0.1 to 1 fF, which
+ends at QC's max_capacitance. The rails of D have 0.0966 ns edges. The
+selecting rail falls 0.1 ns after CLK's fall has ended and the other one
+0.8 ns later, and both rise 0.1 ns after CLK's rise, with the precharge of
+the cell that drives them. Every judged cycle must show the stored value on
+QC from the CLK fall after its capture to the cycle's end, and on Q and Q_N
+in the right order, or the run fails. Each arc takes the slowest cycle that
+its condition allows.
+
+The Liberty gives the cell the statetable below, which ``updrail.models.verilog``
+turns into the Verilog model. IS is set when D falls first and IR when
+D_N does, both are cleared in precharge, and CLK's rise copies them into IQ,
+which QC shows (state_function). Rails that fall together leave the master
+unknown. The rows are tried in order.
+
+==========  ===========  ==========
+CLK D D_N   IS IR IQ     IS IR IQ
+            (now)        (next)
+==========  ===========  ==========
+R - -       H L -        L L H
+R - -       L H -        L L L
+R - -       L L -        L L X
+H - -       - - -        L L N
+L L L       L L -        X X N
+L L H       L L -        H L N
+L H L       L L -        L H N
+L - -       - - -        N N N
+==========  ===========  ==========
+
+Q and Q_N have the function CLK. Each carries a rising and a falling arc
+from CLK under QC and under !QC, and the Liberty writer refuses a cell whose
+Q does not fall sooner under QC, or whose Q_N does not fall sooner under
+!QC, at every grid point. QC has one rising_edge arc from CLK and a
+max_capacitance of 1 fF. D and D_N carry setup_rising (the rail's fall) and
+hold_rising (its rise) against CLK as scalars, found at 0.0966 ns edges.
+
+A value is stored when QC is within 10 % of its rail at the CLK fall after
+the capture and at the end of that cycle, the value's rail of Q and Q_N
+falls first, and the other rail falls no earlier than in a run with the
+selecting rail fallen early, less 10 % of that run's separation. Near the
+setup the cell can store the right value on QC while Q and Q_N fall only
+about 30 ps apart, which the last condition refuses. The setup is the
+latest fall of the selecting rail before CLK's rise, with the other rail
+high, that stores the value, found by a bisection of ten runs from -0.5 to
+1.0 ns and stated 25 ps longer, because other loads and periods move that
+edge by a few ps. The master's latch holds a value once set, so the rail's
+rise is bounded only by the low pulse that sets it. The hold is the
+earliest rise that still stores the value with the rail fallen at the stated
+setup, found by a bisection from a low pulse of 20 ps, which turns back as a
+triangle before the rail reaches VSS, to a rise 0.1 ns after CLK's. A rail
+that meets both is stored, and one that falls earlier has a longer pulse.
+
+Leakage is the operating point of every source in three states, each guided
+by the last point of a transient that writes the state. The transient alone
+leaves the winning branch of the arbiter that last resolved part way
+between the rails, and its inverter then draws about 10 uW at typ and 4 to
+5 uW at slow, still 3 to 4 ns after the last edge. That current belongs to the
+energy per cycle, which the energy_dff bench is to measure, and not to the
+leakage.
+
+The table below sets the figures of the Liberty committed with this
+section beside those of sg13g2_dfrbp_1, from ``doc/kit_comparison.txt``.
+Delays are at 0.0966 ns and 0.0234 pF, CLK to QC at 1 fF, and the kit's
+setup and hold at 0.0966 ns on both transitions, interpolated in its
+tables. The kit's delays are of its rising CLK, and ddpl_dff_1's CLK to Q
+of its falling CLK, which starts the evaluation that shows the value.
+
+=============================  ==========  ==============  ==========  ==============
+figure                         ddpl_dff_1  sg13g2_dfrbp_1  ddpl_dff_1  sg13g2_dfrbp_1
+                               typ         typ             slow        slow
+=============================  ==========  ==============  ==========  ==============
+area (um2)                     636.25      52.62           636.25      52.62
+CLK to Q, early rail (ps)      201.6       286.6 / 261.6   310.5       429.1 / 398.3
+CLK to Q, late rail (ps)       930.1       --              1504.6      --
+CLK to QC, rise / fall (ps)    812.5 /     --              1312.6 /    --
+                               655.4                       1048.5
+setup of D (ps)                229.6       125.8 / 123.2   342.4       205.2 / 191.3
+hold of D (ps)                 -25.2       -68.8 / -40.8   -33.6       -109.0 / -55.3
+=============================  ==========  ==============  ==========  ==============
+
+The kit's figures are given for its rising and falling edge. ddpl_dff_1's
+setup is that of D's fall and its hold that of D's rise. D_N's setup is
+190.0 ps at typ and 276.5 ps at slow, and its hold -18.7 ps and -27.4 ps.
+The leakage is 5.27 nW at typ and 26.2 nW at slow.
+
+ddpl_dff_1 takes 12.1 times the kit's area. Its early rail falls sooner
+after the evaluating CLK edge than the kit's Q after its clock edge, and its
+late rail 729 ps later at typ, about delta, as the converter's does. Its
+setup is longer than the kit's, because the master's arbiter must resolve
+before CLK rises with the rails' separation kept. Its hold is negative at
+both corners, so rails that rise with the precharge of a driver on the same
+clock meet it.
+
+signoff's liberty and logic checks pass on the cell at both corners, and
+its arcs check passes every delay, slew, capacitance and leakage figure in
+the run named in section 12. signoff's logic check runs the cell on a
+sequence that a DDPL driver gives, every transition of the stored value
+with each rail first, because its own sampler drives a rail low during
+precharge, which no DDPL driver does. With a sequence, signoff does not
+simulate setup and hold, so the decode bench's window cases (section 7)
+stand in for them.

@@ -130,7 +130,10 @@ below is the run of ``make test`` that ``.ci/run`` makes.
        hold and halfway into the hold at both corners in make test. The
        decode bench's flip-flop cases judge QC against the stored value at
        both corners in make test (datasheet section 7). ddpl_dff_1's
-       sequential group is not written yet (pending).
+       Liberty states its storage in a statetable with QC's
+       state_function, and signoff's logic check runs it on a DDPL
+       sequence at both corners in make test. The decode bench's window
+       cases judge its setup and hold (datasheet sections 7 and 13.2).
    * - DR-9
      - Clock-tree synthesis adds buf_4 cells, so the block fails LVS.
      - high
@@ -314,8 +317,10 @@ the row names that part, and the finding stands on ``signoff/pending`` as
        fails when QC is connected, and energy_dff is measured with QC at
        that load.
      - The flip-flop study runs every form with QC open and at 1 fF, the
-       planned max_capacitance (in the run of ee609f7 the chosen reset form shows NED 1.33 % and NSD 0.48 % at ss with QC loaded, against 1.33 % and 0.50 % open). The energy_dff bench and a unit
-       test of the block flow with QC connected are not built (pending).
+       planned max_capacitance (in the run of ee609f7 the chosen reset form shows NED 1.33 % and NSD 0.48 % at ss with QC loaded, against 1.33 % and 0.50 % open). The Liberty
+       gives QC a max_capacitance of 1 fF, which ``tests/test_flipflop_charz.py``
+       holds. The energy_dff bench and a unit test of the block flow with
+       QC connected are not built (pending).
    * - DR-20
      - 32 vectors at 20 ns and both corners exceed the bench stage's budget
        before energy_adder2 and the latch strikes are counted.
@@ -746,8 +751,71 @@ or test that covers it.
      - The patch is carried along with the code it changes.
      - ``tests/test_faults.py`` applies every planted fault to the tree.
 
-9. Findings on the datasheet's statements
-=========================================
+9. Findings of the flip-flop's models
+=====================================
+
+Characterising ddpl_dff_1 and running signoff's model checks on it turned up
+the faults in the table below, each found by a run or a test named in its
+row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - MF-1
+     - signoff's logic sampler drove D_N low while CLK was high and the
+       drawn cell then stored 1 where the statetable gives 0 (20 of 92
+       steps differ).
+     - medium
+     - signoff runs the cell on a DDPL sequence (every transition of the
+       stored value, each rail first), and the decode bench's window cases
+       stand in for the setup and hold that signoff then does not simulate
+       (plan:review:dff_constraints).
+     - signoff's logic check in make test, and the window cases of the
+       decode bench (datasheet section 7).
+   * - MF-2
+     - With D falling at the bisection's setup edge, QC stored 1 while Q
+       and Q_N fell only 28 ps apart, against about 700 ps.
+     - high
+     - A value counts as stored only when the late rail falls no earlier
+       than in a run with the rail fallen early, less 10 % of that run's
+       separation, in the characteriser and in the decode bench.
+     - ``tests/test_flipflop_charz.py`` (late rail 1 ps early fails) and
+       ``tests/test_decode_dff.py`` (separation just under 90 % fails).
+   * - MF-3
+     - A hold searched with the rail fallen at the bisection's setup edge
+       failed the decode bench's hold_ok case at slow, whose own setup edge
+       lay 3 to 6 ps later, and a rail fallen 25 ps earlier stored with
+       every rise that one edge allows, so no hold was bracketed.
+     - medium
+     - The setup is stated 25 ps before the bisection's edge, the hold is
+       searched with the rail fallen at the stated setup, and a low pulse
+       shorter than one edge turns back as a triangle.
+     - The model cell of ``tests/test_flipflop_charz.py``, and the decode
+       bench's hold cases at both corners in make test.
+   * - MF-4
+     - The leakage of a transient state was about 10 uW at typ, against
+       5.3 nW at the operating point that signoff's arcs check takes.
+     - medium
+     - Leakage is the operating point guided by the transient's last
+       point. The current of the floating arbiter branch is left to
+       energy_dff (plan:review:dff_arbiter_current).
+     - signoff's arcs check (leakage items) in make test.
+   * - MF-5
+     - The kit comparison read sg13g2_inv_2 at 0.0468 pF while labelling
+       it 0.0234 pF, because the reader ignored a table's own index.
+     - low
+     - Tables are read on their own index and interpolated where the kit's
+       index misses the point, which the report marks.
+     - ``tests/test_reading.py`` and ``tests/test_kit_comparison.py``.
+
+10. Findings on the datasheet's statements
+==========================================
 
 .. list-table::
    :header-rows: 1

@@ -44,7 +44,8 @@ when = ""
 
 def test_project_description_loads():
     described = characterise.load_timing()
-    assert set(described) == {"cmos2ddpl_1", "inv_2", "ddpl_nand2_1", "ddpl_xor2_1"}
+    assert set(described) == {"cmos2ddpl_1", "inv_2", "ddpl_nand2_1", "ddpl_xor2_1", "ddpl_dff_1"}
+    assert described["ddpl_dff_1"]["sequential"]
     arcs = described["ddpl_xor2_1"]["arcs"]
     assert len(arcs) == 12
     assert all(a["sense"] == "positive_unate" for a in arcs)

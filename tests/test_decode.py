@@ -188,7 +188,8 @@ def test_run_without_crossing_fails(tmp_path, monkeypatch):
     header.write_text("* typ\n.param vdd=1.2\n")
     with pytest.raises(decode.DecodeError, match="no value printed"):
         decode.run(ROOT / "cells" / "cmos2ddpl_1.spice", header, {"name": "typ_1p20V_25C", "vdd": 1.2},
-                   tmp_path / "out", extracted=tmp_path / "extracted", ngspice=str(script))
+                   tmp_path / "out", extracted=tmp_path / "extracted", ngspice=str(script),
+                   lib=CASES / "decode_dff" / "window.lib")
 
 
 def test_corner_must_come_from_signoff(monkeypatch):

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -13,7 +14,7 @@ from pathlib import Path
 from updrail import template
 from updrail.circuits import delayline, truth
 from updrail.models import reading
-from updrail.sim import characterise
+from updrail.sim import characterise, flipflop
 from updrail.sim.runner import SimulationError, run_all, signoff_corner, spiceinit
 
 ROOT      = template.ROOT
@@ -42,6 +43,19 @@ LEAST     = 2
 QC_LOAD   = 0.001
 HIGH      = 0.9
 LOW       = 0.1
+
+# flip-flop window cases, rail times in ns at 50 % against CLK's rise after the tested cycle
+DATA       = (("D", 1), ("D_N", 0))
+SHORT      = 0.3
+RAIL_LAG   = 0.2
+SEPARATION = 0.8
+PRECHARGE  = 0.1
+TESTED     = 1
+QC_SETTLE  = flipflop.SETTLE
+KEPT       = 1 - HOLD_SHARE
+
+# a case's measured rail time must lie this close to its plan, in ns
+PLACED = 0.001
 
 
 class DecodeError(RuntimeError):
@@ -348,14 +362,17 @@ def qc_window(values, k):
     return (clock_fall(k) if qc_changes(values, k) else k * PERIOD), (k + 1) * PERIOD
 
 
+def clock_source(vdd):
+    return f"VCLK CLK 0 pulse({vdd:g} 0 {PERIOD / 2:g}n {EDGE:.6g}n {EDGE:.6g}n {PERIOD / 2 - EDGE:.6g}n {PERIOD:g}n)"
+
+
 def flip_flop_deck(header_text, converter, flip_flop, vdd, values=WRITTEN):
     """D from a converter over the written values, then one more cycle that shows the last."""
     cycles = len(values) + 1
     levels = list(values) + [values[-1]]
     lines = [f"* decode bench of {FLIP_FLOP}", header_text.strip(), ""]
     lines += [f'.include "{Path(n).resolve()}"' for n in (converter, flip_flop)]
-    lines += ["", "VVDD VDD 0 {vdd}", "VVSS VSS 0 0",
-              f"VCLK CLK 0 pulse({vdd:g} 0 {PERIOD / 2:g}n {EDGE:.6g}n {EDGE:.6g}n {PERIOD / 2 - EDGE:.6g}n {PERIOD:g}n)",
+    lines += ["", "VVDD VDD 0 {vdd}", "VVSS VSS 0 0", clock_source(vdd),
               characterise.source("D_IN", pulse_train(levels, PERIOD / 4, vdd)),
               "XCD D_IN CLK D D_N VDD VSS cmos2ddpl_1",
               f"XF D D_N CLK Q Q_N QC VDD VSS {FLIP_FLOP}",
@@ -443,6 +460,210 @@ def flip_flop_notes(rows, values=WRITTEN):
 
 
 # ---------------------------------------------------------------------------
+# Flip-flop window cases
+# ---------------------------------------------------------------------------
+
+def flip_flop_window_of(lib_path):
+    """The stated setup and hold of ddpl_dff_1's D and D_N against the rising edge of CLK, in ns."""
+    library = reading.read(lib_path)
+    cells = [c for c in reading.children(library, "cell") if c["args"] == [FLIP_FLOP]]
+    if len(cells) != 1:
+        raise DecodeError(f"{lib_path}: {FLIP_FLOP} is not in it once")
+    stated = {}
+    for pin, _ in DATA:
+        pins = [p for p in reading.children(cells[0], "pin") if p["args"] == [pin]]
+        if len(pins) != 1:
+            raise DecodeError(f"{lib_path}: {FLIP_FLOP} has no single pin {pin}")
+        stated[pin] = {}
+        for name, table in (("setup", "fall_constraint"), ("hold", "rise_constraint")):
+            kind = f"{name}_rising"
+            where = f"{lib_path}: {FLIP_FLOP} {pin} {kind}"
+            groups = [t for t in reading.children(pins[0], "timing") if t["attrs"].get("timing_type") == kind]
+            if len(groups) != 1:
+                raise DecodeError(f"{where} is not there once")
+            if groups[0]["attrs"].get("related_pin") != "CLK":
+                raise DecodeError(f"{where} is not related to CLK")
+            tables = reading.children(groups[0], table)
+            if len(tables) != 1:
+                raise DecodeError(f"{where} has no single {table}")
+            try:
+                value = reading.scalar(tables[0])
+            except reading.LibertyError as error:
+                raise DecodeError(f"{where}: {error}") from None
+            if not math.isfinite(value):
+                raise DecodeError(f"{where} holds {value}, no finite number")
+            stated[pin][name] = value
+    return stated
+
+
+def capture():
+    """CLK's rise that ends the tested cycle, in ns."""
+    return clock_rise(TESTED + 1)
+
+
+def flip_flop_cases(stated):
+    """Per data rail, its fall near the stated setup with the other rail high, and its rise near the
+    stated hold after a fall at the setup, each in the cycle after a write of the other value."""
+    evaluation = clock_fall(TESTED) + EDGE / 2 - capture()
+    cases = []
+    for pin, value in DATA:
+        setup, hold = stated[pin]["setup"], stated[pin]["hold"]
+        # the short hold case's low pulse is SHORT less than setup plus hold
+        plans = (("setup", False, -(setup + MARGIN),    PRECHARGE,                     setup),
+                 ("setup", True,  -(1 - SHORT) * setup, PRECHARGE,                     setup),
+                 ("hold",  False, -setup,               hold + MARGIN,                 hold),
+                 ("hold",  True,  -setup,               hold - SHORT * (setup + hold), hold))
+        for kind, short, fall, rise, bound in plans:
+            name = f"{kind}_{'short' if short else 'ok'}_{pin}"
+            if fall - EDGE / 2 < evaluation:
+                raise DecodeError(f"{FLIP_FLOP} {name}: the rail would fall {fall * 1e3:+.1f} ps from CLK's rise, "
+                                  f"before CLK's fall has ended")
+            if rise <= fall:
+                raise DecodeError(f"{FLIP_FLOP} {name}: the rail would rise {rise * 1e3:+.1f} ps from CLK's rise, "
+                                  f"not after its fall at {fall * 1e3:+.1f} ps")
+            cases.append({"name": name, "kind": kind, "short": short, "pin": pin, "value": value,
+                          "setup": setup, "hold": hold, "stated": bound, "fall": fall, "rise": rise,
+                          "expect": "disturbed" if short else "stored"})
+    return cases
+
+
+def rail_pulses(times, vdd):
+    """A rail that starts high and falls and rises in turn at the given 50 % times (ns). A low pulse
+    shorter than one edge turns back before the rail reaches VSS, as in the characteriser."""
+    try:
+        return flipflop.rail_points(times[0::2], times[1::2], vdd)
+    except flipflop.FlipFlopError as error:
+        raise DecodeError(str(error)) from None
+
+
+def case_rails(case):
+    """50 % times (ns) of D and D_N: both fall in the written cycle with the other value's rail first,
+    and only the selecting rail falls in the tested cycle."""
+    at = capture()
+    write = clock_fall(TESTED - 1) + RAIL_LAG
+    released = clock_rise(TESTED) + PRECHARGE
+    selecting = [write + SEPARATION, released, at + case["fall"], at + case["rise"]]
+    other = [write, released]
+    return {"D": selecting, "D_N": other} if case["value"] else {"D": other, "D_N": selecting}
+
+
+def flip_flop_window_deck(header_text, flip_flop, cases, vdd):
+    """One flip-flop per case on ideal rails, over the written, the tested and the judged cycle."""
+    stop = (TESTED + 2) * PERIOD
+    lines = [f"* decode bench of {FLIP_FLOP}, setup and hold cases", header_text.strip(), "",
+             f'.include "{Path(flip_flop).resolve()}"', "",
+             "VVDD VDD 0 {vdd}", "VVSS VSS 0 0", clock_source(vdd), ""]
+    for case in cases:
+        tag = case["name"].upper()
+        for rail, times in case_rails(case).items():
+            lines.append(characterise.source(f"{rail}_{tag}", rail_pulses(times, vdd)))
+        lines.append(f"X{tag} D_{tag} D_N_{tag} CLK Q_{tag} Q_N_{tag} QC_{tag} VDD VSS {FLIP_FLOP}")
+        lines += [f"CQ_{tag} Q_{tag} 0 {LOAD:g}p", f"CQN_{tag} Q_N_{tag} 0 {LOAD:g}p",
+                  f"CQC_{tag} QC_{tag} 0 {QC_LOAD:g}p", ""]
+
+    for case in cases:
+        tag, name = case["name"].upper(), case["name"].lower()
+        selecting = "D" if case["value"] else "D_N"
+        lines += [f".meas tran {name}_fall WHEN v({selecting}_{tag})='vdd/2' FALL=1 "
+                  f"FROM={TESTED * PERIOD:g}n TO={capture() + PERIOD / 2:.6g}n",
+                  f".meas tran {name}_rise WHEN v({selecting}_{tag})='vdd/2' RISE=1 "
+                  f"FROM={clock_fall(TESTED):.6g}n TO={capture() + PERIOD / 2:.6g}n"]
+        for k in (TESTED, TESTED + 1):
+            begin, end = k * PERIOD + PERIOD / 2, (k + 1) * PERIOD
+            for rail in ("Q", "Q_N"):
+                lines.append(f".meas tran {name}_{rail.lower()}_c{k} WHEN v({rail}_{tag})='vdd/2' FALL=1 "
+                             f"FROM={begin:g}n TO={end:g}n")
+            lines.append(f".meas tran {name}_qc_fall_c{k} FIND v(QC_{tag}) AT={clock_fall(k):.6g}n")
+            lines.append(f".meas tran {name}_qc_end_c{k} FIND v(QC_{tag}) AT={end - QC_SETTLE:.6g}n")
+    lines += ["", f".tran 1p {stop:g}n 0 {MAX_STEP:g}n", ".control", "run",
+              "* Leave here, because ngspice -b otherwise prints every measurement again.",
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def flip_flop_window_names(cases):
+    found = []
+    for case in cases:
+        name = case["name"].lower()
+        found += [f"{name}_fall", f"{name}_rise"]
+        for k in (TESTED, TESTED + 1):
+            found += [f"{name}_q_c{k}", f"{name}_q_n_c{k}", f"{name}_qc_fall_c{k}", f"{name}_qc_end_c{k}"]
+    return tuple(found)
+
+
+def shown_in(figures, name, k, vdd):
+    """Q's value, QC's level and the fall times (s) of Q and Q_N in cycle k of a case."""
+    f = lambda figure: figures[f"{name.lower()}_{figure}_c{k}"]
+    q, q_n = f("q"), f("q_n")
+    qc = level(min(f("qc_fall"), f("qc_end")), max(f("qc_fall"), f("qc_end")), vdd)
+    return decoded(q, q_n), qc, {1: q, 0: q_n}
+
+
+def judge_flip_flop_window(figures, cases, vdd):
+    """Each case's value after the tested cycle: stored when QC holds it at the CLK fall and the cycle's
+    end, its rail falls first and the rails keep KEPT of the separation of the cycle ahead."""
+    missing = [name for name in flip_flop_window_names(cases) if name not in figures]
+    if missing:
+        raise DecodeError(f"{FLIP_FLOP} window: no value for {', '.join(missing[:4])}"
+                          f"{' and more' if len(missing) > 4 else ''}")
+    findings, rows = [], []
+    for case in cases:
+        name, value = case["name"], case["value"]
+        placed = {}
+        for edge in ("fall", "rise"):
+            placed[edge] = figures[f"{name.lower()}_{edge}"] - capture() * 1e-9
+            if abs(placed[edge] - case[edge] * 1e-9) > PLACED * 1e-9:
+                raise DecodeError(f"{FLIP_FLOP} {name}: the rail's {edge} came {placed[edge] * 1e12:+.1f} ps from "
+                                  f"CLK's rise, not at the planned {case[edge] * 1e3:+.1f} ps")
+
+        q_before, qc_before, before = shown_in(figures, name, TESTED, vdd)
+        q, qc, after = shown_in(figures, name, TESTED + 1, vdd)
+        # The cycle ahead shows the other value, written early in its evaluation, so there the value's
+        # own rail is the late one.
+        reference = before[value] - before[1 - value]
+        separation = after[1 - value] - after[value]
+        stored = q == value and qc == value and separation >= KEPT * reference
+        result = "stored" if stored else "disturbed"
+        if (q_before, qc_before) != (1 - value, 1 - value):
+            result = "unjudged"
+            findings.append(f"{FLIP_FLOP} {name}: Q shows {q_before} and QC {qc_before} before the tested cycle, "
+                            f"not the written {1 - value}, so the case judges nothing")
+        elif result != case["expect"]:
+            if not case["short"]:
+                where = f"{MARGIN * 1e3:.0f} ps past the stated {case['kind']}"
+            elif case["kind"] == "setup":
+                where = f"falling at {(1 - SHORT) * 100:.0f} % of the stated setup"
+            else:
+                where = f"low {SHORT * 100:.0f} % shorter than the stated setup and hold"
+            findings.append(f"{FLIP_FLOP} {name}: {value} is {result} (Q {q}, QC {qc}, separation "
+                            f"{separation * 1e12:.1f} ps of {reference * 1e12:.1f} ps) with the rail {where}, "
+                            f"expected {case['expect']}")
+        rows.append({"name": name, "kind": case["kind"], "pin": case["pin"], "value": value,
+                     "fall": placed["fall"], "rise": placed["rise"], "stated": case["stated"] * 1e-9,
+                     "q": q, "qc": qc, "qc_fall": figures[f"{name.lower()}_qc_fall_c{TESTED + 1}"],
+                     "qc_end": figures[f"{name.lower()}_qc_end_c{TESTED + 1}"], "separation": separation,
+                     "reference": reference, "result": result, "expect": case["expect"]})
+    return findings, rows
+
+
+def flip_flop_window_notes(rows):
+    """Report lines of the setup and hold cases."""
+    lines = [f"{FLIP_FLOP}: setup and hold cases on ideal rails, the selecting rail's times at 50 % from the CLK "
+             f"rise after the tested cycle, judged in the cycle after it against the cycle ahead",
+             f"{'case':<18}{'fall ps':>9}{'rise ps':>9}{'stated ps':>11}{'Q':>3}{'QC':>4}{'QC V':>14}"
+             f"{'apart ps':>10}{'ahead ps':>10}{'share':>7}  result"]
+    show = lambda v: "-" if v is None else str(v)
+    for row in rows:
+        qc = f"{row['qc_fall']:.3f} {row['qc_end']:.3f}"
+        share = row["separation"] / row["reference"] if row["reference"] > 0 else float("nan")
+        lines.append(f"{row['name']:<18}{row['fall'] * 1e12:>9.1f}{row['rise'] * 1e12:>9.1f}"
+                     f"{row['stated'] * 1e12:>11.1f}{show(row['q']):>3}{show(row['qc']):>4}{qc:>14}"
+                     f"{row['separation'] * 1e12:>10.1f}{row['reference'] * 1e12:>10.1f}{share:>7.3f}"
+                     f"  {row['result']}, expected {row['expect']}")
+    return lines
+
+
+# ---------------------------------------------------------------------------
 # Run
 # ---------------------------------------------------------------------------
 
@@ -454,7 +675,7 @@ def corner_from_environment():
 
 
 def run(netlist, header, corner, folder, cells=CELLS, extracted=EXTRACTED, ngspice="ngspice",
-        timeout=TIMEOUT, flip_flop=None):
+        timeout=TIMEOUT, flip_flop=None, lib=LIB):
     folder = Path(folder)
     tables = {gate: truth.table(gate, cells) for gate in GATES}
     flip_flop_steps()
@@ -469,13 +690,18 @@ def run(netlist, header, corner, folder, cells=CELLS, extracted=EXTRACTED, ngspi
     header_path = Path(header)
     if not header_path.is_file():
         raise DecodeError(f"{header_path}: no model header")
-    stated = window_of(str(LIB).format(corner=corner["name"]))
+    lib_path = str(lib).replace("{corner}", corner["name"])
+    stated = window_of(lib_path)
     cases = window_cases(stated)
+    stated_flip_flop = flip_flop_window_of(lib_path)
+    flip_flop_window = flip_flop_cases(stated_flip_flop)
 
     header_text = header_path.read_text()
     plan = {"gates": (deck(header_text, netlists, cases, corner["vdd"]), folder / "spice", names_of(cases)),
             "flip_flop": (flip_flop_deck(header_text, converter, flip_flop, corner["vdd"]), folder / "dff",
-                          flip_flop_names())}
+                          flip_flop_names()),
+            "flip_flop_window": (flip_flop_window_deck(header_text, flip_flop, flip_flop_window, corner["vdd"]),
+                                 folder / "dff_window", flip_flop_window_names(flip_flop_window))}
     init = spiceinit("updrail.benches.decode")
     try:
         measured = run_all(plan, init, JOBS, ngspice, timeout)
@@ -501,8 +727,13 @@ def run(netlist, header, corner, folder, cells=CELLS, extracted=EXTRACTED, ngspi
     stored_findings, rows = judge_flip_flop(measured["flip_flop"], corner["vdd"])
     findings += stored_findings
     notes += flip_flop_notes(rows)
+
+    window_findings, window_rows = judge_flip_flop_window(measured["flip_flop_window"], flip_flop_window,
+                                                          corner["vdd"])
+    findings += window_findings
+    notes += flip_flop_window_notes(window_rows)
     return {"mismatches": len(findings), "findings": findings, "notes": notes, "stated": stated,
-            "flip_flop": rows}
+            "flip_flop": rows, "stated_flip_flop": stated_flip_flop, "flip_flop_window": window_rows}
 
 
 def main(argv=None):
@@ -511,12 +742,13 @@ def main(argv=None):
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or str(OUT))
     parser.add_argument("--dff-netlist", help=f"{FLIP_FLOP}'s netlist in place of the extracted one")
+    parser.add_argument("--lib", default=str(LIB), help="Liberty of the corner, {corner} standing for its name")
     args = parser.parse_args(argv)
     try:
         if not args.netlist or not args.header:
             raise DecodeError("no converter netlist or model header; signoff sets SIGNOFF_NETLIST and SIGNOFF_HEADER")
         corner = corner_from_environment()
-        result = run(args.netlist, args.header, corner, args.out, flip_flop=args.dff_netlist)
+        result = run(args.netlist, args.header, corner, args.out, flip_flop=args.dff_netlist, lib=args.lib)
     except (DecodeError, truth.TruthError, reading.LibertyError, characterise.CharacterisationError,
             SimulationError) as error:
         print(f"updrail.benches.decode: {error}", file=sys.stderr)

@@ -148,6 +148,93 @@ def cell_lines(name, described, measured, lef):
     return lines
 
 
+# ---------------------------------------------------------------------------
+# Flip-flops
+# ---------------------------------------------------------------------------
+
+STATE_TEMPLATE = "qc_template"
+
+
+def statetable_lines(table):
+    rows = table["rows"]
+    body = (", \\\n" + " " * 15).join(rows)
+    return [f'    statetable ("{table["inputs"]}", "{table["internal"]}") {{',
+            f'      table : "{body}";', "    }"]
+
+
+def template_of(arc, loads):
+    return "delay_template" if arc["loads"] == list(loads) else STATE_TEMPLATE
+
+
+def sequential_lines(name, described, measured, lef, loads):
+    """A flip-flop: its statetable, CLK arcs of the rails under the stored value, CLK's arc to the
+    stored value, and setup and hold of each data rail against CLK's rise."""
+    check_early(name, described, measured)
+    clock = described["precharge"]
+    lines = [f"  cell ({name}) {{", f"    area : {number(area(name, lef))};"]
+    lines += pg_pin_lines()
+    leakage = measured["leakage"]
+    lines.append(f"    cell_leakage_power : {number(sum(l['power'] for l in leakage) / len(leakage))};")
+    for entry in leakage:
+        lines += ["    leakage_power () {", f'      when : "{entry["when"]}";',
+                  f"      value : {number(entry['power'])};", "    }"]
+    lines += statetable_lines(described["statetable"])
+
+    constraints = measured.get("constraints")
+    for pin in described["inputs"]:
+        cap = measured["caps"][pin]
+        lines += [f"    pin ({pin}) {{", "      direction : input;", *related_lines(),
+                  f"      capacitance : {number((cap['rise'] + cap['fall']) / 2)};",
+                  f"      rise_capacitance : {number(cap['rise'])};",
+                  f"      fall_capacitance : {number(cap['fall'])};"]
+        if pin == clock:
+            lines.append("      clock : true;")
+        else:
+            found = (constraints or {}).get(pin, {})
+            if set(found) != {"setup", "hold"}:
+                raise LibertyError(f"{name}: the setup and hold of {pin} were not characterised")
+            # a rail's fall selects the value and its rise is the precharge
+            for kind, edge in (("setup", "fall"), ("hold", "rise")):
+                lines += ["      timing () {", f'        related_pin : "{clock}";',
+                          f"        timing_type : {kind}_rising;",
+                          f"        {edge}_constraint (scalar) {{",
+                          f'          values ("{number(found[kind])}");', "        }", "      }"]
+        lines.append("    }")
+
+    for pin in described["outputs"]:
+        lines += [f"    pin ({pin}) {{", "      direction : output;", *related_lines()]
+        if pin in described["state"]:
+            largest = max(max(a["loads"]) for a in measured["arcs"] if a["pin"] == pin)
+            lines += [f"      max_capacitance : {number(largest)};",
+                      f'      state_function : "{described["state"][pin]}";']
+        else:
+            lines.append(f'      function : "{described["functions"][pin].replace(" ", "")}";')
+        for (out, related, when), members in groups(measured["arcs"]).items():
+            if out != pin:
+                continue
+            lines += ["      timing () {", f'        related_pin : "{related}";',
+                      f"        timing_sense : {members[0]['sense']};",
+                      f"        timing_type : {members[0]['timing_type']};"]
+            if when:
+                lines += [f'        when : "{when}";', f'        sdf_cond : "{when}";']
+            for arc in sorted(members, key=lambda a: a["edge"]):
+                lines += table(f"cell_{arc['edge']}", template_of(arc, loads), arc["delay"], 8)
+                lines += table(f"{arc['edge']}_transition", template_of(arc, loads), arc["transition"], 8)
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def state_templates(result):
+    """The load index of the flip-flops' stored-value outputs, which all must share."""
+    found = {tuple(a["loads"]) for c in result["cells"].values() if c.get("sequential")
+             for a in c["arcs"] if a["loads"] != list(result["loads"])}
+    if len(found) > 1:
+        raise LibertyError(f"the stored-value outputs use {len(found)} load indices, not one")
+    return found.pop() if found else None
+
+
 def physical_lines(name, lef):
     return [f"  cell ({name}) {{", f"    area : {number(area(name, lef))};", "    dont_touch : true;",
             "    dont_use : true;", *pg_pin_lines(), "  }"]
@@ -203,11 +290,21 @@ def write(result, corner_name, described, lef=LEF, physical=PHYSICAL):
         f"    index_2 ({index_2});",
         "  }",
     ]
+    state_loads = state_templates(result)
+    if state_loads is not None:
+        lines[-6:-6] = [f"  lu_table_template ({STATE_TEMPLATE}) {{",
+                        "    variable_1 : input_net_transition;",
+                        "    variable_2 : total_output_net_capacitance;",
+                        f"    index_1 ({index_1});",
+                        f"    index_2 ({row(state_loads)});",
+                        "  }"]
     cells = sorted(set(result["cells"]) | set(physical))
     for cell in cells:
         if characterise.kit_cell(cell):
             raise LibertyError(f"{cell} is a kit cell's name")
-        if cell in result["cells"]:
+        if cell in result["cells"] and result["cells"][cell].get("sequential"):
+            lines += sequential_lines(cell, described[cell], result["cells"][cell], lef, loads)
+        elif cell in result["cells"]:
             lines += cell_lines(cell, described[cell], result["cells"][cell], lef)
         else:
             lines += physical_lines(cell, lef)

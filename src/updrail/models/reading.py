@@ -12,6 +12,11 @@ class LibertyError(ValueError):
     pass
 
 
+# template variables that entry takes as the slew and the load
+TRANSITIONS = ("input_net_transition", "input_transition_time")
+LOADS       = ("total_output_net_capacitance",)
+
+
 # ---------------------------------------------------------------------------
 # Groups
 # ---------------------------------------------------------------------------
@@ -106,21 +111,70 @@ def scalar(table_node):
     return rows[0][0]
 
 
-def entry(library, table_node, slew, load):
-    """The value at an index point of a table, which must be on the template's grid."""
+def template_of(library, table_node):
+    """The template that a table names, of the kind that its table type takes."""
     name = table_node["args"][0] if table_node["args"] else None
-    templates = [g for g in library["groups"] if g["type"] in ("lu_table_template", "power_lut_template")
-                 and g["args"] == [name]]
-    if len(templates) != 1:
+    kind = "power_lut_template" if table_node["type"].endswith("power") else "lu_table_template"
+    found = [g for g in library["groups"] if g["type"] == kind and g["args"] == [name]]
+    if len(found) != 1:
         raise LibertyError(f"table template {name} is not defined once")
-    index_1, index_2 = index(templates[0], "index_1"), index(templates[0], "index_2")
+    return found[0]
+
+
+def axes(library, table_node):
+    """Variables and indices of a two-dimensional table; an index inside the table overrides its template's."""
+    shape = template_of(library, table_node)
+    name = shape["args"][0]
+    found = []
+    for number in (1, 2):
+        key = f"index_{number}"
+        owner = table_node if key in table_node["attrs"] else shape
+        if key not in owner["attrs"]:
+            raise LibertyError(f"table {table_node['type']} on {name} has no {key}")
+        found.append((shape["attrs"].get(f"variable_{number}"), index(owner, key)))
     rows = values(table_node["attrs"].get("values", []))
-    if len(rows) != len(index_1) or len(rows[0]) != len(index_2):
+    if len(rows) != len(found[0][1]) or len(rows[0]) != len(found[1][1]):
         raise LibertyError(f"table {table_node['type']} is {len(rows)} by {len(rows[0])}, "
-                           f"its template {len(index_1)} by {len(index_2)}")
-    try:
-        i = next(k for k, v in enumerate(index_1) if abs(v - slew) <= 1e-9 * max(1.0, abs(v)))
-        j = next(k for k, v in enumerate(index_2) if abs(v - load) <= 1e-9 * max(1.0, abs(v)))
-    except StopIteration:
-        raise LibertyError(f"({slew}, {load}) is not a grid point of {name}") from None
+                           f"its index {len(found[0][1])} by {len(found[1][1])}")
+    return found, rows
+
+
+def _position(grid, value):
+    return next((k for k, v in enumerate(grid) if abs(v - value) <= 1e-9 * max(1.0, abs(v))), None)
+
+
+def entry(library, table_node, slew, load):
+    """The value at an index point of a table, which must be on the table's own grid."""
+    (first, second), rows = axes(library, table_node)
+    for variable, allowed in ((first[0], TRANSITIONS), (second[0], LOADS)):
+        if variable is not None and variable not in allowed:
+            raise LibertyError(f"table {table_node['type']} varies with {variable}, not a slew and a load")
+    i, j = _position(first[1], slew), _position(second[1], load)
+    if i is None or j is None:
+        raise LibertyError(f"({slew}, {load}) is not a grid point of {table_node['type']} "
+                           f"on {table_node['args'][0]}")
     return rows[i][j]
+
+
+def interpolated(library, table_node, first, second):
+    """The value at a point inside a table's grid, bilinear between its four nearest entries, and whether it was a grid point."""
+    ((_, index_1), (_, index_2)), rows = axes(library, table_node)
+    spans = []
+    for grid, value in ((index_1, first), (index_2, second)):
+        if any(b <= a for a, b in zip(grid, grid[1:])):
+            raise LibertyError(f"table {table_node['type']} has an index that does not rise")
+        exact = _position(grid, value)
+        if exact is not None:
+            spans.append((exact, exact, 0.0))
+            continue
+
+        # a point past the grid fails, since a table says nothing of the cell beyond it
+        if not grid[0] < value < grid[-1]:
+            raise LibertyError(f"{value} is outside the index {grid[0]} .. {grid[-1]} of {table_node['type']}")
+        upper = next(k for k, v in enumerate(grid) if v > value)
+        spans.append((upper - 1, upper, (value - grid[upper - 1]) / (grid[upper] - grid[upper - 1])))
+
+    (i0, i1, u), (j0, j1, w) = spans
+    low = rows[i0][j0] * (1 - w) + rows[i0][j1] * w
+    high = rows[i1][j0] * (1 - w) + rows[i1][j1] * w
+    return low * (1 - u) + high * u, i0 == i1 and j0 == j1

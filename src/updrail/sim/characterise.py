@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import ast
 import json
 import re
 import resource
@@ -13,6 +12,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from updrail import template
+from updrail.sim import flipflop
+from updrail.sim.decks import (CLOCK_AT, DELAY_PCT, EDGE, EVALUATION, HOLD_SHARE, LEVEL, LOADS, PRE_END,
+                               SEARCH_STEPS, SETTLE, SIDE_AT, SLEW_HIGH, SLEW_LOW, SLEWS, TIMEOUT, WINDOW_LOAD,
+                               WINDOW_SLEW, CharacterisationError, bisect_change, cap_deck, evaluate, footer, header,
+                               instance, liberty_when, names, ports_of, ramp, ramp_length, source, state_of)
 from updrail.sim.runner import SimulationError, run_all, simulate, spiceinit
 
 ROOT      = template.ROOT
@@ -22,87 +26,7 @@ EXTRACTED = ROOT / "build" / "extracted"
 LIMITS    = ROOT / "signoff" / "updrail.limits.toml"
 OUT       = ROOT / "build" / "charz"
 
-JOBS    = 8
-TIMEOUT = 300
-
-# index grid: input transition (ns, 20 % to 80 %) and output load (pF); the
-# second transition and fourth load are points of the kit's own tables
-SLEWS = (0.0186, 0.0966, 0.3294, 0.6408, 1.263)
-LOADS = (0.001, 0.004, 0.01, 0.0234, 0.06)
-
-DELAY_PCT = 50
-SLEW_LOW  = 20
-SLEW_HIGH = 80
-
-# stimulus times in ns
-EDGE      = 0.02
-PRE_END    = 1.0
-SIDE_AT    = 1.5
-EVALUATION = 1.5
-SETTLE     = 3.0
-CAP_RAMP  = 0.1
-STEP      = 0.001
-MAX_STEP  = 0.005
-
-LEVEL = 0.1
-
-
-class CharacterisationError(RuntimeError):
-    pass
-
-
-# ---------------------------------------------------------------------------
-# Boolean expressions of pins
-# ---------------------------------------------------------------------------
-
-def parse_expression(text):
-    """A Liberty-style expression (!, &, |, parentheses) as a Python AST."""
-    python = text.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-    try:
-        tree = ast.parse(python.strip() or "True", mode="eval")
-    except SyntaxError:
-        raise CharacterisationError(f"expression {text!r} is garbled") from None
-    for node in ast.walk(tree):
-        if not isinstance(node, (ast.Expression, ast.BoolOp, ast.UnaryOp, ast.Name, ast.Load, ast.And, ast.Or,
-                                 ast.Not, ast.Constant)):
-            raise CharacterisationError(f"expression {text!r} holds {type(node).__name__}")
-        if isinstance(node, ast.Constant) and node.value is not True:
-            raise CharacterisationError(f"expression {text!r} holds a constant")
-    return tree
-
-
-def names(text):
-    return {node.id for node in ast.walk(parse_expression(text)) if isinstance(node, ast.Name)}
-
-
-def evaluate(text, state):
-    tree = parse_expression(text)
-    missing = names(text) - set(state)
-    if missing:
-        raise CharacterisationError(f"expression {text!r} needs {sorted(missing)}")
-    return bool(eval(compile(tree, "<expression>", "eval"), {"__builtins__": {}}, dict(state)))
-
-
-def state_of(when, pins):
-    """The full state that a conjunction of literals states, for the given pins."""
-    state = {}
-    for literal in filter(None, (part.strip() for part in when.split("&"))):
-        negated = literal.startswith("!")
-        pin = literal.lstrip("!").strip()
-        if pin not in pins:
-            raise CharacterisationError(f"when {when!r} names {pin!r}, which is no side input")
-        if pin in state:
-            raise CharacterisationError(f"when {when!r} names {pin} twice")
-        state[pin] = 0 if negated else 1
-    missing = set(pins) - set(state)
-    if missing:
-        raise CharacterisationError(f"when {when!r} leaves {sorted(missing)} open; a when states every side input")
-    return state
-
-
-def liberty_when(when):
-    return "&".join(part.strip() for part in when.split("&") if part.strip())
-
+JOBS = 8
 
 # ---------------------------------------------------------------------------
 # Descriptions
@@ -130,6 +54,9 @@ def load_timing(timing=TIMING, cells=CELLS):
         if name not in listed:
             raise CharacterisationError(f"{name} is not in {cells}")
         inputs, outputs = listed[name]["inputs"], listed[name]["outputs"]
+        if entry.get("sequential"):
+            result[name] = flipflop.describe(name, entry, inputs, outputs)
+            continue
         functions = entry.get("function", {})
         if set(functions) != set(outputs):
             raise CharacterisationError(f"{name}: functions {sorted(functions)} do not cover outputs {sorted(outputs)}")
@@ -218,44 +145,6 @@ def corners(limits=LIMITS):
 # Decks
 # ---------------------------------------------------------------------------
 
-def ramp_length(slew):
-    """Full length of a straight ramp whose threshold-to-threshold time is slew."""
-    return slew / ((SLEW_HIGH - SLEW_LOW) / 100)
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
-
-
-def ramp(level_from, level_to, start, length):
-    return [(start, level_from), (start + length, level_to)]
-
-
-def source(pin, points):
-    return f"V{pin} {pin} 0 {pwl(points)}"
-
-
-def header(cell, netlist, corner):
-    return [f"* {cell} characterisation run",
-            f'.include "{Path(netlist).resolve()}"',
-            f".lib cornerMOSlv.lib mos_{corner['process']}",
-            f".temp {corner['temp']:g}",
-            f".param vdd = {corner['vdd']:g}",
-            ".options itl1=200 itl2=100 itl4=20",
-            "VVDD VDD 0 {vdd}",
-            "VVSS VSS 0 0"]
-
-
-def footer(stop):
-    return [f".tran {STEP}n {stop:.6g}n 0 {MAX_STEP}n", ".control", "run",
-            "* Leave here, because ngspice -b otherwise prints every measurement again.",
-            "quit", ".endc", ".end", ""]
-
-
-def instance(cell, ports):
-    return f"XDUT {' '.join(ports)} {cell}"
-
-
 def arc_deck(cell, ports, description, run, slew, load, netlist, corner):
     """One arc at one grid point: precharge first for clocked cells, side inputs set, then the edge."""
     vdd = corner["vdd"]
@@ -307,29 +196,6 @@ def arc_deck(cell, ports, description, run, slew, load, netlist, corner):
     return "\n".join(lines + footer(stop)), stop - start
 
 
-def cap_deck(cell, ports, description, pin, netlist, corner):
-    """Charge drawn by one input pin over a rising and a falling edge."""
-    vdd = corner["vdd"]
-    clock = description["precharge"]
-    lines = header(cell, netlist, corner)
-    rise_at, fall_at, stop = 1.0, 4.0, 7.0
-    for other in description["inputs"]:
-        if other == pin:
-            points = [(0, 0), *ramp(0, vdd, rise_at, CAP_RAMP), *ramp(vdd, 0, fall_at, CAP_RAMP)]
-            if clock is not None and pin == clock:
-                points = [(0, vdd), *ramp(vdd, 0, rise_at - 0.5, EDGE), *ramp(0, vdd, rise_at, CAP_RAMP),
-                          *ramp(vdd, 0, fall_at, CAP_RAMP)]
-        elif clock is not None and other == clock:
-            points = [(0, vdd), *ramp(vdd, 0, (rise_at + fall_at) / 2, EDGE)]
-        else:
-            points = [(0, vdd)]
-        lines.append(source(other, points))
-    lines += [instance(cell, ports), "",
-              f".meas tran qrise INTEG i(V{pin}) FROM={rise_at - 0.05:.6g}n TO={rise_at + 1.4:.6g}n",
-              f".meas tran qfall INTEG i(V{pin}) FROM={fall_at - 0.05:.6g}n TO={fall_at + 1.4:.6g}n"]
-    return "\n".join(lines + footer(stop))
-
-
 def leak_deck(cell, ports, description, state, netlist, corner):
     """Static power drawn from every source, VDD and the inputs, in one input state."""
     vdd = corner["vdd"]
@@ -345,20 +211,6 @@ def leak_deck(cell, ports, description, state, netlist, corner):
 
 
 # ---------------------------------------------------------------------------
-# Netlists
-# ---------------------------------------------------------------------------
-
-def ports_of(netlist, cell):
-    path = Path(netlist)
-    if not path.is_file():
-        raise CharacterisationError(f"{path}: no extracted netlist of {cell}")
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", path.read_text(), re.M | re.I)
-    if not match:
-        raise CharacterisationError(f"{path}: no subcircuit {cell}")
-    return match.group(1).split()
-
-
-# ---------------------------------------------------------------------------
 # Plan and run
 # ---------------------------------------------------------------------------
 
@@ -366,6 +218,8 @@ def plan(described, corner_name, corner, extracted=EXTRACTED, out=OUT, slews=SLE
     runs, index = {}, {}
     folder = Path(out) / corner_name
     for cell, description in sorted(described.items()):
+        if description.get("sequential"):
+            continue
         netlist = Path(extracted) / f"{cell}.spice"
         ports = ports_of(netlist, cell)
         expected = description["inputs"] + description["outputs"] + ["VDD", "VSS"]
@@ -393,13 +247,6 @@ def plan(described, corner_name, corner, extracted=EXTRACTED, out=OUT, slews=SLE
 # ---------------------------------------------------------------------------
 # Window of a static input against the falling clock edge
 # ---------------------------------------------------------------------------
-
-WINDOW_SLEW  = SLEWS[1]
-WINDOW_LOAD  = LOADS[1]
-CLOCK_AT     = 2.0
-SEARCH_STEPS = 10
-HOLD_SHARE   = 0.10
-
 
 def window_deck(cell, ports, description, netlist, corner, old, new, change):
     """A held at old, then changed to new at change ns from the clock's falling edge (50 % points)."""
@@ -439,19 +286,6 @@ def early_rail(description, arcs, value):
     if len({out for _, out in falls}) != len(description["outputs"]):
         raise CharacterisationError(f"no falling arc of every output under {when}")
     return min(falls)[1]
-
-
-def bisect_change(passes, low, high, steps=SEARCH_STEPS):
-    """The least change time in [low, high] that passes, when low fails and high passes."""
-    if passes(low) or not passes(high):
-        raise CharacterisationError(f"the window search from {low:.3f} to {high:.3f} ns is not bracketed")
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if passes(middle):
-            high = middle
-        else:
-            low = middle
-    return high
 
 
 def window(cell, description, arcs, netlist, corner, folder, init, ngspice="ngspice", timeout=TIMEOUT, jobs=4):
@@ -532,6 +366,8 @@ def tables(described, figures, windows, corner, slews=SLEWS, loads=LOADS):
     vdd = corner["vdd"]
     result = {}
     for cell, description in sorted(described.items()):
+        if description.get("sequential"):
+            continue
         arcs = []
         for k, run in enumerate(description["arcs"]):
             delay, slew, energy = [], [], []
@@ -588,28 +424,53 @@ def characterise(corner_names=None, out=OUT, jobs=JOBS, ngspice="ngspice", timeo
     described = load_timing(timing, cells)
     known = corners(limits)
     chosen = corner_names or sorted(known)
+    unknown = [name for name in chosen if name not in known]
+    if unknown:
+        raise CharacterisationError(f"corner {unknown[0]} is not in {limits}")
+    sequential = sorted(cell for cell, description in described.items() if description.get("sequential"))
     results = {}
     init = spiceinit("updrail.sim.characterise")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for name in chosen:
-        if name not in known:
-            raise CharacterisationError(f"corner {name} is not in {limits}")
-        runs, windows = plan(described, name, known[name], extracted, out, slews, loads)
-        try:
-            figures = run_all(runs, init, jobs, ngspice, timeout)
-        except SimulationError as error:
-            raise CharacterisationError(str(error)) from None
-        cells_result = tables(described, figures, windows, known[name], slews, loads)
-        extra = 0
-        for cell, description in sorted(described.items()):
-            if description["window"] is not None:
-                found = window(cell, description, cells_result[cell]["arcs"], Path(extracted) / f"{cell}.spice",
-                               known[name],
-                               Path(out) / name / cell / "window", init, ngspice, timeout)
-                cells_result[cell]["window"] = found
-                extra += found["runs"]
-        results[name] = {"corner": known[name], "slews": list(slews), "loads": list(loads),
-                         "cells": cells_result, "runs": len(runs) + extra}
+
+    # A flip-flop's window searches are chains of short runs, so they start first and run beside the
+    # grids of every corner, two runs at a time each.
+    with ThreadPoolExecutor(max_workers=max(1, 2 * len(sequential) * len(chosen))) as background:
+        searches = {(name, cell): background.submit(
+                        flipflop.windows, cell, described[cell], Path(extracted) / f"{cell}.spice", known[name],
+                        Path(out) / name / cell / "window", init, ngspice, timeout)
+                    for name in chosen for cell in sequential}
+        states = {(name, cell): background.submit(
+                      flipflop.leakage, cell, described[cell], Path(extracted) / f"{cell}.spice", known[name],
+                      Path(out) / name / cell, init, ngspice, timeout)
+                  for name in chosen for cell in sequential}
+        for name in chosen:
+            runs, windows = plan(described, name, known[name], extracted, out, slews, loads)
+            for cell in sequential:
+                runs.update(flipflop.plan(cell, described[cell], name, known[name],
+                                          Path(extracted) / f"{cell}.spice", out, slews, loads))
+            try:
+                figures = run_all(runs, init, jobs, ngspice, timeout)
+            except SimulationError as error:
+                raise CharacterisationError(str(error)) from None
+            cells_result = tables(described, figures, windows, known[name], slews, loads)
+            extra = 0
+            for cell in sequential:
+                cells_result[cell] = flipflop.tables(cell, described[cell], figures, known[name], slews, loads)
+            for cell, description in sorted(described.items()):
+                if description.get("window") is not None:
+                    found = window(cell, description, cells_result[cell]["arcs"], Path(extracted) / f"{cell}.spice",
+                                   known[name], Path(out) / name / cell / "window", init, ngspice, timeout)
+                    cells_result[cell]["window"] = found
+                    extra += found["runs"]
+            results[name] = {"corner": known[name], "slews": list(slews), "loads": list(loads),
+                             "cells": cells_result, "runs": len(runs) + extra}
+        for (name, cell), future in searches.items():
+            found = future.result()
+            results[name]["cells"][cell]["constraints"] = found
+            results[name]["runs"] += found["runs"]
+        for (name, cell), future in states.items():
+            results[name]["cells"][cell]["leakage"] = future.result()
+            results[name]["runs"] += 2 * len(described[cell]["leakage"])
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return results, cpu

@@ -1,6 +1,6 @@
 # updrail
 
-updrail generates a delay-based dual-rail precharge (DDPL) standard-cell library for the IHP SG13G2 process. Every cell is drawn on the project's own 5.04 um row template, with each NMOS group inside a ptap guard ring and each PMOS group inside an ntap guard ring. The package writes GDS and LEF for every cell, checks that every pin has a Metal1 and Metal2 track crossing of its own, and judges the guard rings, the spacing of the two rails' precharged nodes and the rails' Metal2 keep-out with its own deck, on every cell and on every instance of the routed block. inv_2, ddpl_nand2_1, ddpl_xor2_1 and the converter cmos2ddpl_1 are characterised in ngspice at both corners into Liberty and Verilog models, and a decode bench checks the order of discharge against truth tables kept apart from every generated view. A pin-coupling bench reads the extracted netlist of every DDPL cell and reports the largest coupling between two of its pins that carry different signals. The demonstrator block adder2_core, built from these cells, is placed and routed by OpenROAD and streamed to GDS for signoff's routed check. A block bench simulates the extracted adder2_core through all 16 operand pairs, decodes the order of discharge at its output ports and compares it with the arithmetic sum and with an event simulation of the block's Verilog. A rail-coupling bench reads the block's extracted netlist with its wires and reports the largest coupling between rails of two different DDPL signals, with the part that lies between pins of one cell. A margin bench simulates the extracted adder2_core on four vectors that hold its longest and shortest paths, at -40 °C and 125 °C, and reports the first late crossing less the last early crossing over every rail of its dual-rail signals. Two energy benches drive the extracted ddpl_nand2_1 and ddpl_xor2_1 through all 16 input transitions with balanced and unbalanced inv_2 loads, print the energy per cycle, NED and NSD beside the kit's sg13g2_nand2_1 and sg13g2_xor2_1, and recompute every figure from the raw supply currents with numpy. A critical-charge bench strikes every listed node of cmos2ddpl_1, ddpl_nand2_1 and ddpl_xor2_1, the delay line's stage outputs included, with a double-exponential current at every input vector, finds the least charge that upsets the cell's output rails by a bisection of seven steps up to 40 fC, and prints "no upset up to 40 fC" for a node that no charge in that range upsets.
+updrail generates a delay-based dual-rail precharge (DDPL) standard-cell library for the IHP SG13G2 process. Every cell is drawn on the project's own 5.04 um row template, with each NMOS group inside a ptap guard ring and each PMOS group inside an ntap guard ring. The package writes GDS and LEF for every cell, checks that every pin has a Metal1 and Metal2 track crossing of its own, and judges the guard rings, the spacing of the two rails' precharged nodes and the rails' Metal2 keep-out with its own deck, on every cell and on every instance of the routed block. inv_2, ddpl_nand2_1, ddpl_xor2_1, the converter cmos2ddpl_1 and the flip-flop ddpl_dff_1 are characterised in ngspice at both corners into Liberty and Verilog models, and a decode bench checks the order of discharge against truth tables kept apart from every generated view, and the flip-flop's stored value, setup and hold. A pin-coupling bench reads the extracted netlist of every DDPL cell and reports the largest coupling between two of its pins that carry different signals. The demonstrator block adder2_core, built from these cells, is placed and routed by OpenROAD and streamed to GDS for signoff's routed check. A block bench simulates the extracted adder2_core through all 16 operand pairs, decodes the order of discharge at its output ports and compares it with the arithmetic sum and with an event simulation of the block's Verilog. A rail-coupling bench reads the block's extracted netlist with its wires and reports the largest coupling between rails of two different DDPL signals, with the part that lies between pins of one cell. A margin bench simulates the extracted adder2_core on four vectors that hold its longest and shortest paths, at -40 °C and 125 °C, and reports the first late crossing less the last early crossing over every rail of its dual-rail signals. Two energy benches drive the extracted ddpl_nand2_1 and ddpl_xor2_1 through all 16 input transitions with balanced and unbalanced inv_2 loads, print the energy per cycle, NED and NSD beside the kit's sg13g2_nand2_1 and sg13g2_xor2_1, and recompute every figure from the raw supply currents with numpy. A critical-charge bench strikes every listed node of cmos2ddpl_1, ddpl_nand2_1 and ddpl_xor2_1, the delay line's stage outputs included, with a double-exponential current at every input vector, finds the least charge that upsets the cell's output rails by a bisection of seven steps up to 40 fC, and prints "no upset up to 40 fC" for a node that no charge in that range upsets.
 
 ## Commands
 
