@@ -414,7 +414,7 @@ transition 0.0966 ns and load 0.0234 pF, a point of the library's grid. The
 kit's tables of sg13g2_inv_2 carry their own load index, which does not hold
 0.0234 pF, so its figures are interpolated linearly between the neighbouring
 entries. The figures come from ``python3 -m updrail.studies.kit_comparison`` on
-the Liberty committed with commit LIBCOMMIT (report ``doc/kit_comparison.txt``). A DDPL cell's delay and slew
+the Liberty committed with commit f3fc247 (report ``doc/kit_comparison.txt``). A DDPL cell's delay and slew
 are those of its falling data arc. Its energy per cycle is each rail's
 precharge by CLK plus the mean of the rail's data discharges, without the
 load's CV^2, and the kit cell's is the rise plus fall energy of input A.
@@ -527,7 +527,7 @@ at least 90 % of the separation of the cycle ahead. The ok cases must store
 the value and the short cases must not, or the case counts as a mismatch.
 signoff does not simulate these constraints on this cell, so these cases
 stand in for them (section 13.2). In runs of ``signoff sim signoff/updrail.toml
-decode`` at each corner on the tree of commit LIBCOMMIT, every case gave its
+decode`` at each corner on the tree of commit f3fc247, every case gave its
 expected result, as the table below gives with the separation kept as a
 share of the cycle ahead's. A negative share is a wrong order.
 
@@ -1326,8 +1326,8 @@ between the rails, and its inverter then draws about 10 uW at typ and 4 to
 energy per cycle, which the energy_dff bench is to measure, and not to the
 leakage.
 
-The table below sets the figures of the Liberty committed with this
-section beside those of sg13g2_dfrbp_1, from ``doc/kit_comparison.txt``.
+The table below sets the figures of the Liberty committed with commit
+f3fc247 beside those of sg13g2_dfrbp_1, from ``doc/kit_comparison.txt``.
 Delays are at 0.0966 ns and 0.0234 pF, CLK to QC at 1 fF, and the kit's
 setup and hold at 0.0966 ns on both transitions, interpolated in its
 tables. The kit's delays are of its rising CLK, and ddpl_dff_1's CLK to Q
@@ -1359,9 +1359,12 @@ before CLK rises with the rails' separation kept. Its hold is negative at
 both corners, so rails that rise with the precharge of a driver on the same
 clock meet it.
 
-signoff's liberty and logic checks pass on the cell at both corners, and
-its arcs check passes every delay, slew, capacitance and leakage figure in
-the run named in section 12. signoff's logic check runs the cell on a
+In a run of ``signoff run --only logic,liberty,arcs`` on the tree before the
+leakage was taken at the operating point, signoff's liberty and logic checks
+passed on the cell at both corners, and its arcs check passed every delay,
+slew and capacitance figure. The leakage figures of commit f3fc247 equal
+those that the arcs check computed in that run (5265 to 5274 pW at typ,
+25951 to 26242 pW at slow). signoff's logic check runs the cell on a
 sequence that a DDPL driver gives, every transition of the stored value
 with each rail first, because its own sampler drives a rail low during
 precharge, which no DDPL driver does. With a sequence, signoff does not
