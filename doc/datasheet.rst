@@ -1362,9 +1362,9 @@ clock meet it.
 In a run of ``signoff run --only logic,liberty,arcs`` on the tree before the
 leakage was taken at the operating point, signoff's liberty and logic checks
 passed on the cell at both corners, and its arcs check passed every delay,
-slew and capacitance figure. The leakage figures of commit f3fc247 equal
-those that the arcs check computed in that run (5265 to 5274 pW at typ,
-25951 to 26242 pW at slow). signoff's logic check runs the cell on a
+slew and capacitance figure. The leakage figures of commit f3fc247 lie
+within 0.4 % of those that the arcs check computed in that run for the
+states it took (5265 and 5274 pW at typ, 25950 to 26240 pW at slow). signoff's logic check runs the cell on a
 sequence that a DDPL driver gives, every transition of the stored value
 with each rail first, because its own sampler drives a rail low during
 precharge, which no DDPL driver does. With a sequence, signoff does not
