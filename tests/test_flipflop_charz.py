@@ -10,7 +10,7 @@ import pytest
 
 from updrail.models import liberty, reading
 from updrail.models.reading import LibertyError
-from updrail.sim import characterise, flipflop
+from updrail.sim import characterise, decks, flipflop
 
 ROOT = Path(__file__).resolve().parents[1]
 TYP  = {"process": "tt", "vdd": 1.2, "temp": 25.0}
@@ -407,3 +407,19 @@ def test_windows_refuse_cell_that_stores_nothing(described, monkeypatch):
         "qc_fall": 1.2 * (1 - deck), "qc_end": 1.2 * (1 - deck), "t_q": 1e-9, "t_q_n": 1.7e-9})
     with pytest.raises(flipflop.FlipFlopError):
         flipflop.windows(CELL, described, "x.spice", TYP, "unused", "")
+
+
+# ---------------------------------------------------------------------------
+# Pin capacitance
+# ---------------------------------------------------------------------------
+
+def test_capacitance_is_charge_over_swing():
+    figures = {("cap", CELL, "D"): {"qrise": -6.0e-15, "qfall": 7.2e-15}}
+    caps = decks.capacitances(CELL, ["D"], figures, 1.2)
+    assert caps["D"] == {"rise": pytest.approx(0.005), "fall": pytest.approx(0.006)}
+
+
+@pytest.mark.parametrize("charge", [{"qrise": 0.0, "qfall": 7.2e-15}, {"qrise": -6.0e-15, "qfall": -1e-18}])
+def test_pin_without_charge_fails(charge):
+    with pytest.raises(characterise.CharacterisationError, match="draws no charge"):
+        decks.capacitances(CELL, ["D"], {("cap", CELL, "D"): charge}, 1.2)

@@ -93,8 +93,8 @@ def related_lines():
     return [f"      related_power_pin : {SUPPLIES[0][0]};", f"      related_ground_pin : {SUPPLIES[1][0]};"]
 
 
-def cell_lines(name, described, measured, lef):
-    check_early(name, described, measured)
+def head_lines(name, measured, lef):
+    """A cell's area, supply pins and leakage, the mean of its states and each state's."""
     lines = [f"  cell ({name}) {{", f"    area : {number(area(name, lef))};"]
     lines += pg_pin_lines()
     leakage = measured["leakage"]
@@ -102,6 +102,12 @@ def cell_lines(name, described, measured, lef):
     for entry in leakage:
         lines += ["    leakage_power () {", f'      when : "{entry["when"]}";',
                   f"      value : {number(entry['power'])};", "    }"]
+    return lines
+
+
+def cell_lines(name, described, measured, lef):
+    check_early(name, described, measured)
+    lines = head_lines(name, measured, lef)
 
     window = described.get("window")
     for pin in described["inputs"]:
@@ -171,14 +177,7 @@ def sequential_lines(name, described, measured, lef, loads):
     stored value, and setup and hold of each data rail against CLK's rise."""
     check_early(name, described, measured)
     clock = described["precharge"]
-    lines = [f"  cell ({name}) {{", f"    area : {number(area(name, lef))};"]
-    lines += pg_pin_lines()
-    leakage = measured["leakage"]
-    lines.append(f"    cell_leakage_power : {number(sum(l['power'] for l in leakage) / len(leakage))};")
-    for entry in leakage:
-        lines += ["    leakage_power () {", f'      when : "{entry["when"]}";',
-                  f"      value : {number(entry['power'])};", "    }"]
-    lines += statetable_lines(described["statetable"])
+    lines = head_lines(name, measured, lef) + statetable_lines(described["statetable"])
 
     constraints = measured.get("constraints")
     for pin in described["inputs"]:

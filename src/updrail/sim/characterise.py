@@ -15,8 +15,9 @@ from updrail import template
 from updrail.sim import flipflop
 from updrail.sim.decks import (CLOCK_AT, DELAY_PCT, EDGE, EVALUATION, HOLD_SHARE, LEVEL, LOADS, PRE_END,
                                SEARCH_STEPS, SETTLE, SIDE_AT, SLEW_HIGH, SLEW_LOW, SLEWS, TIMEOUT, WINDOW_LOAD,
-                               WINDOW_SLEW, CharacterisationError, bisect_change, cap_deck, evaluate, footer, header,
-                               instance, liberty_when, names, ports_of, ramp, ramp_length, source, state_of)
+                               WINDOW_SLEW, CharacterisationError, bisect_change, cap_deck, capacitances,
+                               evaluate, footer, header, instance, liberty_when, names, ports_of, ramp,
+                               ramp_length, source, state_of)
 from updrail.sim.runner import SimulationError, run_all, simulate, spiceinit
 
 ROOT      = template.ROOT
@@ -386,13 +387,7 @@ def tables(described, figures, windows, corner, slews=SLEWS, loads=LOADS):
                     slew[i].append(f["slew"] * 1e9)
                     energy[i].append((supplied - leak - load_energy) * 1e12)
             arcs.append(dict(run, delay=delay, transition=slew, energy=energy))
-        caps = {}
-        for pin in description["inputs"]:
-            f = figures[("cap", cell, pin)]
-            rise, fall = -f["qrise"] / vdd * 1e12, f["qfall"] / vdd * 1e12
-            if not (rise > 0 and fall > 0):
-                raise CharacterisationError(f"{cell}: pin {pin} draws no charge ({rise:.4g}, {fall:.4g} pF)")
-            caps[pin] = {"rise": rise, "fall": fall}
+        caps = capacitances(cell, description["inputs"], figures, vdd)
         leakage = []
         for k, (when, state) in enumerate(description["leakage"]):
             power = figures[("leak", cell, k)]["power"] * 1e12

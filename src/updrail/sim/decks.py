@@ -188,3 +188,19 @@ def bisect_change(passes, low, high, steps=SEARCH_STEPS):
         else:
             low = middle
     return high
+
+
+# ---------------------------------------------------------------------------
+# Pin capacitance
+# ---------------------------------------------------------------------------
+
+def capacitances(cell, inputs, figures, vdd):
+    """Each input's rise and fall capacitance in pF, charge over swing of its cap deck."""
+    caps = {}
+    for pin in inputs:
+        f = figures[("cap", cell, pin)]
+        rise, fall = -f["qrise"] / vdd * 1e12, f["qfall"] / vdd * 1e12
+        if not (rise > 0 and fall > 0):
+            raise CharacterisationError(f"{cell}: pin {pin} draws no charge ({rise:.4g}, {fall:.4g} pF)")
+        caps[pin] = {"rise": rise, "fall": fall}
+    return caps

@@ -533,11 +533,5 @@ def tables(cell, description, figures, corner, slews=base.SLEWS, loads=base.LOAD
                                for i in range(len(slews))],
                      "transition": [[grid[i, j][pin, when, out_edge][1] * 1e9 for j in range(len(loads))]
                                     for i in range(len(slews))]})
-    caps = {}
-    for pin in description["inputs"]:
-        f = figures[("cap", cell, pin)]
-        rise, fall = -f["qrise"] / vdd * 1e12, f["qfall"] / vdd * 1e12
-        if not (rise > 0 and fall > 0):
-            raise FlipFlopError(f"{cell}: pin {pin} draws no charge ({rise:.4g}, {fall:.4g} pF)")
-        caps[pin] = {"rise": rise, "fall": fall}
+    caps = base.capacitances(cell, description["inputs"], figures, vdd)
     return {"sequential": True, "arcs": arcs, "caps": caps}
