@@ -1029,44 +1029,53 @@ is adopted, which stands with DR-12 on the pending list.
 ===============================
 
 The CPU time of each stage is kept against the budget in CPU-minutes. The
-figures below come from ``make test`` in a clean clone of commit a98e2a8,
+figures below come from ``make test`` in a clean clone of commit 44c2a87,
 run by ``.ci/run`` with an empty HOME on an 8-core machine, as printed by its
 stage lines. CPU time is user plus system time of the stage and its children.
 
 ==============================  ============  ===========  ===================
 stage                           wall (s)      CPU (s)      budget (CPU-min)
 ==============================  ============  ===========  ===================
-install and unit tests          135.9         179.5        5
-cell generation, LEF, pin       4.0           3.9          15
+install and unit tests          185.3         238.3        5
+cell generation, LEF, pin       18.5          18.4         15
 access and guard deck
-extraction and                  258.6         1844.4       60
+extraction and                  771.3         5760.6       60
 characterisation
-block place, route and stream   48.2          82.8         10
-signoff checks of cells and     615.8         3496.4       45 + 180 + 30
+block place, route and stream   55.2          93.7         10
+signoff checks of cells and     1369.0        6570.4       45 + 180 + 30
 block, with the benches at
 both corners and five faults
 ==============================  ============  ===========  ===================
 
+Extraction and characterisation take 96.0 CPU-minutes against their budget
+of 60. The characteriser's ngspice runs took 95.6 CPU-minutes, of which
+ddpl_dff_1's grid, window searches and leakage are about 58, set against
+the 37.4 CPU-minutes of the four other cells in the run of commit 340072a.
+The miss stands on ``signoff/pending``. Every other stage is within its
+budget.
+
 signoff runs the benches and the faults inside its own run, partly side by
 side, so one row holds the three budgets. The benches printed their own
-ngspice CPU time in that run as given below. The faults check took 224 s of
-signoff's wall time, and the whole of ``.ci/run`` took 17 min 49 s.
+ngspice CPU time in that run as given below. The faults check took 528 s of
+signoff's wall time, and the whole of ``.ci/run`` took 40 min 5 s.
 
 ===================  ==================================  =================
 bench                runs                                CPU (min)
 ===================  ==================================  =================
-block                4 runs of 5 cycles at each corner   2.38 + 2.71
-block_margin         2 runs of 3 cycles at each corner   0.80 + 0.72 +
-                     and temperature                     1.01 + 0.74
-energy_nand2         4 runs of 17 cycles at each corner  3.00 + 3.16
-energy_xor2          4 runs of 17 cycles at each corner  3.08 + 3.32
-qcrit                248 runs of one evaluation at       8.84 + 9.04
+block                4 runs of 5 cycles at each corner   3.23 + 3.40
+block_margin         2 runs of 3 cycles at each corner   0.90 + 0.87 +
+                     and temperature                     1.14 + 1.07
+energy_nand2         4 runs of 17 cycles at each corner  3.51 + 3.60
+energy_xor2          4 runs of 17 cycles at each corner  3.75 + 4.01
+qcrit                248 runs of one evaluation at       9.87 + 11.31
                      each corner
 ===================  ==================================  =================
 
 The order of each sum is typ, then slow, and for block_margin -40 C before
-125 C at each corner. The qcrit bench's 17.9 CPU-minutes lie inside the
+125 C at each corner. The qcrit bench's 21.2 CPU-minutes lie inside the
 estimate of about 47 in the budgets of the updrail architecture (section 9).
+The decode bench, whose flip-flop window cases add two runs of three cycles,
+prints no CPU time.
 
 The unit tests run ngspice for the coupling study of section 3, for a
 converter of two stages and for one grid point and one whole cycle of
@@ -1359,12 +1368,9 @@ before CLK rises with the rails' separation kept. Its hold is negative at
 both corners, so rails that rise with the precharge of a driver on the same
 clock meet it.
 
-In a run of ``signoff run --only logic,liberty,arcs`` on the tree before the
-leakage was taken at the operating point, signoff's liberty and logic checks
-passed on the cell at both corners, and its arcs check passed every delay,
-slew and capacitance figure. The leakage figures of commit f3fc247 lie
-within 0.4 % of those that the arcs check computed in that run for the
-states it took (5265 and 5274 pW at typ, 25950 to 26240 pW at slow). signoff's logic check runs the cell on a
+signoff's liberty, logic and arcs checks pass on the cell at both corners
+in the run named in section 12, the arcs check on every delay, slew,
+capacitance and leakage figure. signoff's logic check runs the cell on a
 sequence that a DDPL driver gives, every transition of the stored value
 with each rail first, because its own sampler drives a rail low during
 precharge, which no DDPL driver does. With a sequence, signoff does not
