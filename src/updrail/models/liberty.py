@@ -105,17 +105,21 @@ def head_lines(name, measured, lef):
     return lines
 
 
+def input_lines(pin, cap):
+    """An input pin's head: direction, supplies and capacitance, rise and fall apart."""
+    return [f"    pin ({pin}) {{", "      direction : input;", *related_lines(),
+            f"      capacitance : {number((cap['rise'] + cap['fall']) / 2)};",
+            f"      rise_capacitance : {number(cap['rise'])};",
+            f"      fall_capacitance : {number(cap['fall'])};"]
+
+
 def cell_lines(name, described, measured, lef):
     check_early(name, described, measured)
     lines = head_lines(name, measured, lef)
 
     window = described.get("window")
     for pin in described["inputs"]:
-        cap = measured["caps"][pin]
-        lines += [f"    pin ({pin}) {{", "      direction : input;", *related_lines(),
-                  f"      capacitance : {number((cap['rise'] + cap['fall']) / 2)};",
-                  f"      rise_capacitance : {number(cap['rise'])};",
-                  f"      fall_capacitance : {number(cap['fall'])};"]
+        lines += input_lines(pin, measured["caps"][pin])
         if window and window["pin"] == pin:
             found = measured.get("window")
             if not found:
@@ -181,11 +185,7 @@ def sequential_lines(name, described, measured, lef, loads):
 
     constraints = measured.get("constraints")
     for pin in described["inputs"]:
-        cap = measured["caps"][pin]
-        lines += [f"    pin ({pin}) {{", "      direction : input;", *related_lines(),
-                  f"      capacitance : {number((cap['rise'] + cap['fall']) / 2)};",
-                  f"      rise_capacitance : {number(cap['rise'])};",
-                  f"      fall_capacitance : {number(cap['fall'])};"]
+        lines += input_lines(pin, measured["caps"][pin])
         if pin == clock:
             lines.append("      clock : true;")
         else:
